@@ -1,0 +1,1 @@
+"""Naplait: generated and sized cells for IHP SG13G2."""

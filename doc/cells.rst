@@ -1,0 +1,167 @@
+Cells
+=====
+
+Naplait's cells sit on the kit's CoreSite (0.48 um by 3.78 um), so they share
+rows with the SG13G2 standard cells and abut them on either side. Every logic
+cell carries its own well and substrate ties. Pins are listed in port order,
+which is the order of the schematic's ``.subckt`` line and of the LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 22 26 12
+
+   * - Cell
+     - Function
+     - Pins
+     - Circuit
+     - Status
+   * - npl_xor2_1
+     - X = A ^ B
+     - A B X VDD VSS
+     - NOR2 feeding an AOI21, static
+     - built, first release
+   * - npl_mux2_1
+     - X = S ? A1 : A0
+     - A0 A1 S X VDD VSS
+     - select inverter, AOI22 and output inverter, static
+     - built, first release
+   * - npl_dff_tg_1
+     - D flip-flop, rising edge
+     - D CLK Q VDD VSS
+     - static master-slave with transmission gates
+     - not built yet, first release
+   * - npl_dff_c2mos_1
+     - D flip-flop, rising edge
+     - D CLK Q VDD VSS
+     - inverter, two clocked-CMOS latches, static Q inverter
+     - not built yet, first release
+   * - npl_dff_tspc_1
+     - D flip-flop, rising edge
+     - D CLK Q VDD VSS
+     - true single-phase clock
+     - not built yet, first release
+   * - npl_srlatch_1
+     - clocked SR latch, S and R never high together
+     - S R CLK Q QN VDD VSS
+     - clocked SR flip-flop with ratioed pull-down, Figure 6.13 of
+       Designing Sequential Logic Circuits
+     - not built yet, full set
+   * - npl_dff_tg_2
+     - as npl_dff_tg_1, drive 2
+     - D CLK Q VDD VSS
+     - as npl_dff_tg_1, larger output stage
+     - not built yet, full set
+   * - npl_mux2_2
+     - as npl_mux2_1, drive 2
+     - A0 A1 S X VDD VSS
+     - as npl_mux2_1, larger output stage
+     - not built yet, full set
+   * - npl_tap_1
+     - well and substrate tie
+     - VDD VSS
+     - one site
+     - not built yet, full set
+   * - npl_fill_1, npl_fill_2
+     - fill
+     - VDD VSS
+     - rails, wells and implants, no Activ
+     - not built yet, full set
+
+The flip-flops have no reset. Pins of the cells that are not built yet are
+those of the plan and can still change order.
+
+Combinational cells
+-------------------
+
+Both combinational cells are static. Every signal input drives transistor
+gates only, and the output is driven from VDD and VSS by a static stage. A
+driver therefore sees the same input capacitance whatever the cell's output
+load is, which is what a single Liberty pin capacitance assumes. A pass-gate
+MUX2 needs fewer sites and less supply energy and looks fast from an ideal
+source, but in a block the driver of the selected input charges the output
+load through the pass gate. The driver's delay then grows with that load,
+which a fixed input capacitance does not show (row 13 of
+``doc/design_review.rst`` gives the measured numbers). Pass gates may still
+be used inside a cell, behind a static input stage and ahead of a static
+output stage.
+
+Among the static forms we use the smallest that serve the delay rows, which
+ask for 180 ps at the slow corner (ss, 1.08 V, 125 C) into 10 fF. The
+circuits are in ``naplait/cells/xor2.py`` and ``naplait/cells/mux2.py``, and
+the sizes in ``sizing/``.
+
+npl_xor2_1
+~~~~~~~~~~
+
+A NOR2 of the inputs feeds an AOI21, which drives X directly:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Stage
+     - Transistors
+     - Output
+   * - NOR2
+     - 4
+     - n1 = !(A | B)
+   * - AOI21
+     - 6
+     - X = !(A & B | n1)
+
+X is low when both inputs are high (A & B) and when both are low (n1), and
+high otherwise. The cell has 10 transistors, and A and B each drive four
+gates.
+
+npl_mux2_1
+~~~~~~~~~~
+
+A select inverter makes sb from S, an AOI22 selects and inverts, and an
+output inverter restores the polarity and drives X:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Stage
+     - Transistors
+     - Output
+   * - select inverter
+     - 2
+     - sb = !S
+   * - AOI22
+     - 8
+     - xb = !(A0 & sb | A1 & S)
+   * - output inverter
+     - 2
+     - X = !xb
+
+The cell has 12 transistors. A0 and A1 each drive two gates and S drives
+four. The output inverter keeps X's load off the AOI22.
+
+Flip-flops
+----------
+
+The flip-flops are not built yet. The C2MOS and TSPC flip-flops will follow
+the rules below.
+
+**npl_dff_c2mos_1.** Two clocked-CMOS latches in series are non-inverting, so
+the second latch's output could be pin Q, but then Q is a storage node that
+nothing drives while CLK is low, and a routed neighbour can couple it towards
+the next gate's threshold. Q is therefore driven by a static inverter, and an
+inverter at D keeps the polarity. Both storage nodes stay inside the cell.
+
+**npl_dff_tspc_1.** While the flip-flop holds 0, each rising clock edge starts
+discharging the middle stage and the last stage together, and Q can pulse
+high even though its value does not change. The loop gets a target, and the
+library a bench, for Q's peak with 0 repeated on D: it must stay under 20 %
+of VDD at both corners, at the least and greatest clock slew of the Liberty
+tables and at the least and greatest load.
+
+**Retention.** The C2MOS and TSPC flip-flops store charge, so each has a
+longest safe clock phase. The stored charge leaks away through subthreshold
+current, which grows as the threshold falls, so a typical or fast die holds
+its bit for less time than a slow one at the same temperature. Retention of
+both stored values is measured at 125 C with mos_tt and mos_ss, and with the
+kit's fast models (mos_ff) at the highest supply. The shortest of these times
+is stated here as the cell's limit.

@@ -1,0 +1,216 @@
+Design review
+=============
+
+The plan was read by three reviewers side by side, with the requirements and
+nothing else. One followed ordinary operation through every hand-off, one
+pushed the parts to their limits, errors and mode changes, and one recomputed
+the budgets. They worked by reading and hand calculation, and each finding
+comes with a failing case. The plan was changed to fix rows 1 to 12. Rows 13
+to 16 are the cases of a second reading of the plan and the specification by
+one reader (issue 4), whose fixes are rules in ``doc/cells.rst``. That issue
+gives no severities. We rate each case major, because each lets a cell pass
+signoff and then fail in a block. Nothing was simulated in either review. The
+last two columns name the test or run that covers each fix, and whether it
+exists now or comes with the part it concerns.
+
+Several fixes concern parts that are not built yet: the flip-flops, the SR
+latch and its ``sr_ratio`` bench, the sizing loop, the demonstrator arrays
+and their stream bench, the routed block with ``flow/tapcell.tcl`` and
+``flow/make_tracks.tcl``, and the planted faults. Their tests are written
+together with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 24 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - At the slow corner a PRBS7 feedback path of flip-flop, XOR2 and the
+       LOAD MUX2 needs 712 to 750 ps before wiring, against a 666.7 ps bit
+       period at 1.5 Gb/s.
+     - blocker
+     - No MUX2 in the loop (slice 1 takes XOR2 of Q6 and Q7, LOAD held for
+       two clocks seeds slices 2 to 7). Rows of 400 ps for the flip-flop
+       overhead and 180 ps for XOR2 and MUX2, folded slices, and a path
+       budget with 57 ps of slack.
+     - ``xor2_delay`` and ``mux2_delay`` at both corners. The overhead rows
+       and the stream bench at both corners.
+     - Delay rows exist. Overhead rows and stream bench are not built yet and
+       come with the flip-flops and the demonstrator.
+   * - 2
+     - Candidates scored in parallel write the same extraction files, so
+       most of them are scored on another candidate's devices, and the 1 %
+       size tolerance of LVS hides it.
+     - major
+     - Each candidate gets its own scratch root with copies of the
+       configuration and limits, and its extracted widths are compared with
+       its sizing before simulation.
+     - Unit test that scores two sizings of one cell at once and checks each
+       netlist against its own sizing.
+     - Not built yet. Comes with the sizing loop.
+   * - 3
+     - The platform's tap script only cuts rows, so no npl_tap_1 is placed,
+       and its fill list holds decap cells that break M1.b.
+     - major
+     - ``flow/tapcell.tcl`` places npl_tap_1 and then cuts rows, and
+       FILL_CELLS names our fill cells alone.
+     - Test that the tapcell stage's database holds npl_tap_1, and signoff's
+       routed check.
+     - Not built yet. Comes with the routed block.
+   * - 4
+     - With S, R and CLK high both pull-down stacks act, Q and QN sit near
+       0.2 V, and the state after release depends on input order, so a
+       correct latch fails logic and the planted fault proves nothing.
+     - major
+     - ``legal = "!(S & R)"`` for npl_srlatch_1, with Verilog and Liberty
+       for the legal inputs only.
+     - ``signoff run --only logic`` on the clean latch at both corners, then
+       the pull-down fault failing logic and ``sr_margin``.
+     - Not built yet. Comes with the SR latch and its fault.
+   * - 5
+     - A bisection that alters M7 and M8 by name finds no such devices in
+       the extracted netlist, where devices are renumbered and fingers are
+       split, so ``sr_margin`` fails on a correct latch.
+     - major
+     - ``sr_ratio`` finds M5 to M8 by their connections, sums fingers, fails
+       unless it finds exactly those devices, bisects between fixed bounds
+       and prints a margin below 1 for a latch that cannot switch.
+     - Unit test on an extracted netlist with its device lines shuffled, and
+       ``signoff sim`` of ``sr_ratio`` at both corners.
+     - Not built yet. Comes with the SR latch.
+   * - 6
+     - Area counts whole sites and width runs vertically, so no width move
+       saves area. The loop stops at the seed or walks every width down,
+       about 7,300 evaluations for the TG flip-flop, with no limit.
+     - major
+     - Area moves remove a whole gate column, width moves shrink a group by
+       10 % and are judged on energy alone, and the loop stops at 600
+       evaluations.
+     - Test where a single-finger seed reports unchanged area and its
+       evaluation count, and a two-finger seed loses a site.
+     - Not built yet. Comes with the sizing loop.
+   * - 7
+     - The loop stops within about 1 ps of a row that signoff judges with its
+       own runs, so a 0.3 % difference fails it.
+     - major
+     - The loop aims 3 % inside each row (margin 1.25 for the 1.2 row) and
+       confirms its final sizing with ``signoff sim`` before writing
+       ``sizing/``.
+     - Test where a candidate at 98.5 % of a row is refused, and the
+       ``signoff sim`` confirmation in the loop's own run.
+     - Not built yet. Comes with the sizing loop.
+   * - 8
+     - Verilog must equal its rebuild while Liberty may drift by 1 % or
+       0.5 ps, so a specify block written from the rebuilt Liberty breaks the
+       rebuild, and a set-up found in 1 ps steps can move by a whole step.
+     - major
+     - The specify block is read from the committed Liberty of the typical
+       corner, and the last bisection bracket is interpolated.
+     - ``tests/test_rebuilt.py`` (a rebuilt Liberty changed by 0.3 % in a
+       copy still passes ``signoff run --only rebuilt``) and
+       ``tests/test_verilog.py`` (specify block from the committed typical
+       Liberty).
+     - Both tests exist. The interpolated set-up is not built yet and comes
+       with the flip-flops, since XOR2 and MUX2 have no set-up.
+   * - 9
+     - A seed that misses its target has no accepted move and is returned, a
+       candidate that breaks the latch stops the whole run, and widths under
+       0.30 um give uncontacted diffusion that only CI finds.
+     - major
+     - Upsizing moves first, a non-zero exit naming the missed target,
+       circuit failures returned as results, tool failures stop the run, a
+       0.30 um width floor, and the kit's DRC on every accepted candidate.
+     - Tests of a seed at 421 ps, a stuck candidate (rejected, run goes on),
+       a garbled deck (run stops) and a request for 0.25 um (refused).
+     - Not built yet. Comes with the sizing loop.
+   * - 10
+     - The kit's NWell edge and its Activ near the cell edge leave a window
+       for our NWell bottom that no rule alone gives (NW.d against NW.b), so
+       edges derived from rules fail DRC next to kit cells.
+     - major
+     - The template reads the edge geometry (NWell edge and overhang, pSD
+       bands, tie strips) from the kit's fill cell and asserts that the
+       device region from the rules fits inside it.
+     - ``tests/test_template.py`` (edges from the kit's fill cell), the
+       abutment check with sg13g2_xor2_1 in ``library.abuts``, and a DRC run
+       on a row of kit cell, npl_fill_2, kit cell.
+     - Template test and abutment exist. The fill-row DRC is not built yet
+       and comes with the fill cells.
+   * - 11
+     - Set-up and hold bisections, signoff's re-simulation of the arcs and
+       the transistor-level stream runs take 50 to 75 minutes on two cores,
+       against 56 in the plan.
+     - major
+     - Bisections start from the neighbouring grid point, the reversed-tap
+       fault is caught at the Verilog level, each fault rebuilds only its
+       part, and every stage logs its wall time.
+     - CI run pinned to two cores that logs each stage's time against the
+       plan's table.
+     - Not built yet. Comes with the flip-flops, the stream bench and the
+       faults, which make up most of the budget.
+   * - 12
+     - A Via1 pad on the tracks at y = 0.42 um and 3.36 um is 0.055 um from a
+       rail (M1.b asks 0.18 um), and the platform's tracks use other
+       pitches than our pins assume.
+     - minor
+     - Pins use the tracks at j = 2 to 7 only, and the block flow uses
+       ``flow/make_tracks.tcl`` (0.48 um in x, 0.42 um in y, Metal1 to
+       Metal5).
+     - Pin-access unit test in ``tests/test_template.py`` (two legal access
+       points for every signal pin), and signoff's routed check.
+     - Unit test exists. The routed check is not built yet and comes with
+       the routed block.
+   * - 13
+     - A MUX2 of two transmission gates wins on sites and supply energy, and
+       passes its row from an ideal source. In a block the driver of A0 also
+       charges X's load, which a fixed Liberty input capacitance cannot show.
+     - major
+     - Only forms whose signal inputs go to gates alone and whose output is
+       driven from VDD and VSS by a static stage. Pass gates may sit inside
+       the cell. Already handled: npl_mux2_1 and npl_xor2_1 are static (see
+       ``doc/cells.rst``).
+     - ``benches/cases/passgate_mux2.sp``, run by
+       ``benches/cases/run_passgate_mux2.sh`` (tt, 1.2 V, 25 C, S = 0,
+       minimum pass gates, figures as A0 falling / rising). From an ideal
+       ramp of 50 ps slew, A0 to X takes 56/55 ps at 10 fF and 355/427 ps at
+       100 fF. Behind sg13g2_inv_1, IN to X takes 94/108 ps at 10 fF and
+       534/686 ps at 100 fF, so the driver adds 38/52 ps at 10 fF and
+       179/259 ps at 100 fF. The driver delivers 15 fC at 10 fF and
+       121 to 123 fC at 100 fF (equal to 13 fF and 101 to 103 fF at 1.2 V). The
+       same driver into the seed schematic of npl_mux2_1 (``spice/``)
+       delivers 3.4 fC and takes 32.5/34.6 ps at both loads.
+     - Already handled. The deck's run exists.
+   * - 14
+     - Two clocked-CMOS latches make pin Q of npl_dff_c2mos_1 a storage node
+       that nothing drives while CLK is low, so coupling from routed
+       neighbours can pull a stored 1 near the next gate's threshold.
+     - major
+     - Q is driven by a static inverter, with an inverter at D to keep the
+       polarity (``doc/cells.rst``).
+     - A test of the rule, written with the cell.
+     - Not built yet. Comes with the C2MOS flip-flop.
+   * - 15
+     - While npl_dff_tspc_1 holds 0, each rising clock edge can discharge
+       the last stage's output with the middle one and pulse Q, and no row
+       looks at Q between real transitions.
+     - major
+     - A loop target and a bench: with 0 repeated, Q's peak stays under
+       20 % of VDD at both corners, at the extreme clock slews and the least
+       and greatest loads (``doc/cells.rst``).
+     - The Q-peak bench at both corners, and the same figure as a target of
+       the loop.
+     - Not built yet. Comes with the TSPC flip-flop.
+   * - 16
+     - Retention measured at ss only takes the corner that leaks least, so a
+       typical or fast die at 125 C loses its bit inside the stated time.
+     - major
+     - Retention of both stored values at 125 C with mos_tt, mos_ss, and
+       mos_ff at the highest supply, and the shortest time is stated
+       (``doc/cells.rst``).
+     - The retention bench at the three process corners.
+     - Not built yet. Comes with the C2MOS and TSPC flip-flops.

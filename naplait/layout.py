@@ -1,0 +1,406 @@
+"""Layout engine: a cell's circuit, stick plan and sizes become polygons on the kit's layers.
+
+A stick plan gives each diffusion row as a string of nets and device names, for example
+"VDD MP1 p1 MP2 n1 | X MP5 p2" (| breaks the diffusion). The i-th device of the PMOS row and the
+i-th of the NMOS row share gate column i. The cell's own wiring function then places gate contacts,
+poly straps and Metal1 paths against the coordinates that the engine computed.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from naplait import template as tp
+from naplait.circuit import Circuit, Device, Size
+from naplait.geometry import Canvas, Label, Rect, nm, snap
+
+
+class PlanError(RuntimeError):
+    pass
+
+
+@dataclass
+class Gap:
+    """Diffusion between gate columns (or at a row's end) in one row."""
+    row: str                 # "p" or "n"
+    index: int               # gap i lies left of column i; index == columns is the right end
+    kind: str                # shared, break, end
+    nets: tuple[str, ...]    # one net, or (left, right) across a break
+    contacted: tuple[bool, ...]
+    x: tuple[int, ...] = ()  # contact centre per net
+    limit: tuple[int, int] | None = None
+
+
+@dataclass
+class Stick:
+    devices: list[list[Device]]            # per row, in column order
+    gaps: dict[tuple[str, int], Gap]
+
+
+def parse_row(text: str, devices: dict[str, Device], row: str):
+    segments = [segment.split() for segment in text.split("|")]
+    order: list[Device] = []
+    ends: list[tuple[str, str]] = []     # (left net, right net) of each device as drawn
+    breaks: set[int] = set()
+    for number, tokens in enumerate(segments):
+        if len(tokens) < 3 or len(tokens) % 2 == 0:
+            raise PlanError(f"{row} row segment '{' '.join(tokens)}' is not net device net ...")
+        if number:
+            breaks.add(len(order))
+        for position in range(1, len(tokens), 2):
+            name = tokens[position]
+            if name not in devices:
+                raise PlanError(f"{row} row names {name}, which is not a device of the circuit")
+            device = devices[name]
+            left, right = tokens[position - 1], tokens[position + 1]
+            if {left, right} != {device.drain, device.source}:
+                raise PlanError(f"{row} row places {name} between {left} and {right}, "
+                                f"but it connects {device.drain} and {device.source}")
+            order.append(device)
+            ends.append((left, right))
+    return order, ends, breaks
+
+
+class Geometry:
+    """Coordinates of a cell's columns, gaps and device rows, in nm."""
+
+    def __init__(self, circuit: Circuit, sizes: dict[str, Size], plan, template: tp.Template):
+        self.circuit = circuit
+        self.sizes = sizes
+        self.plan = plan
+        self.t = template
+        self.r = template.rules
+        r = self.r
+        devices = {d.name: d for d in circuit.devices}
+
+        self.rows = {}
+        for row, text in (("p", plan.p_row), ("n", plan.n_row)):
+            self.rows[row] = parse_row(text, devices, row)
+        p_order, n_order = self.rows["p"][0], self.rows["n"][0]
+        if len(p_order) != len(n_order):
+            raise PlanError(f"{len(p_order)} PMOS columns against {len(n_order)} NMOS columns")
+        for column, (p, n) in enumerate(zip(p_order, n_order)):
+            if p.gate != n.gate:
+                raise PlanError(f"column {column}: {p.name} has gate {p.gate} but {n.name} has gate {n.gate}")
+            if p.model == n.model or not p.is_pmos:
+                raise PlanError(f"column {column}: {p.name} must be PMOS and {n.name} NMOS")
+        placed = [d.name for d in p_order + n_order]
+        missing = sorted(set(devices) - set(placed))
+        twice = sorted({name for name in placed if placed.count(name) > 1})
+        if missing or twice:
+            raise PlanError(f"devices not placed: {missing}; placed twice: {twice}")
+        for device in circuit.devices:
+            size = sizes[device.group]
+            if size.fingers != 1:
+                raise PlanError(f"{device.name}: fingers are drawn as columns of the plan, not as a size")
+            limit = template.p_max_w if device.is_pmos else template.n_max_w
+            if size.w > limit + 1e-9:
+                raise PlanError(f"{device.name}: width {size.w} um is over the {limit} um device region")
+        self.columns = len(p_order)
+        self.gate_net = [d.gate for d in p_order]
+
+        # nets that need a contact: anything but a series node private to two devices
+        uses: dict[str, int] = {}
+        for device in circuit.devices:
+            for net in (device.drain, device.source):
+                uses[net] = uses.get(net, 0) + 1
+        gate_nets = {d.gate for d in circuit.devices}
+        self.private = {net for net, count in uses.items()
+                        if count == 2 and net not in gate_nets and net not in circuit.ports}
+
+        self.gaps: dict[tuple[str, int], Gap] = {}
+        for row in ("p", "n"):
+            order, ends, breaks = self.rows[row]
+            for index in range(self.columns + 1):
+                if index == 0:
+                    gap = Gap(row, 0, "end", (ends[0][0],), (True,))
+                elif index == self.columns:
+                    gap = Gap(row, index, "end", (ends[-1][1],), (True,))
+                elif index in breaks:
+                    gap = Gap(row, index, "break", (ends[index - 1][1], ends[index][0]), (True, True))
+                else:
+                    left, right = ends[index - 1][1], ends[index][0]
+                    if left != right:
+                        raise PlanError(f"{row} row: {order[index - 1].name} and {order[index].name} "
+                                        f"share diffusion but meet on {left} and {right}")
+                    gap = Gap(row, index, "shared", (left,), (left not in self.private,))
+                self.gaps[(row, index)] = gap
+
+        # column placement, left to right
+        cont = nm(r["Cnt.a"])
+        end_span = nm(r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"])
+        contacted = nm(2 * r["Cnt.f"] + r["Cnt.a"])
+        bare = nm(r["Gat.b"])
+        broken = 2 * end_span + nm(r["Act.b"])
+        self.margin = snap(math.ceil(r["Act.b"] / 2 / 0.005) * 0.005)
+        x = self.margin + nm(plan.shift) + end_span
+        self.length = [nm(sizes[d.group].l) for d in p_order]
+        self.left: list[int] = []
+        for column in range(self.columns):
+            if column:
+                need = []
+                for row in ("p", "n"):
+                    gap = self.gaps[(row, column)]
+                    if gap.kind == "break":
+                        need.append(broken)
+                    elif gap.contacted[0]:
+                        need.append(contacted)
+                    else:
+                        need.append(bare)
+                x += max(need + [nm(plan.gap_min.get(column, 0))])
+            self.left.append(x)
+            x += self.length[column]
+        self.active_right = x + end_span
+        sites = math.ceil((self.active_right + self.margin) / nm(tp.SITE_W))
+        if plan.sites is not None:
+            if plan.sites < sites:
+                raise PlanError(f"plan fixes {plan.sites} sites but the devices need {sites}")
+            sites = plan.sites
+        self.sites = sites
+        self.width = sites * nm(tp.SITE_W)
+
+        # contact positions
+        half = cont // 2
+        reach = nm(r["Cnt.f"]) + half
+        for (row, index), gap in self.gaps.items():
+            if gap.kind == "end" and index == 0:
+                gap.x = (self.left[0] - reach,)
+            elif gap.kind == "end":
+                gap.x = (self.right(self.columns - 1) + reach,)
+            elif gap.kind == "break":
+                gap.x = (self.right(index - 1) + reach, self.left[index] - reach)
+            else:
+                gap.x = ((self.right(index - 1) + self.left[index]) // 2,)
+                gap.x = (snap(gap.x[0] / 1000),)
+
+        for (row, index), (low, high) in plan.contact_limits.items():
+            self.gaps[(row, index)].limit = (nm(low), nm(high))
+
+    # coordinates for wiring functions
+    def right(self, column: int) -> int:
+        return self.left[column] + self.length[column]
+
+    def col(self, column: int) -> int:
+        return self.left[column] + self.length[column] // 2
+
+    def gap(self, row: str, index: int, side: int = 0) -> int:
+        return self.gaps[(row, index)].x[side]
+
+    @staticmethod
+    def track(k: int) -> int:
+        return nm(k * tp.TRACK_X)
+
+    @staticmethod
+    def ytrack(j: int) -> int:
+        return nm(j * tp.TRACK_Y)
+
+    def device_span(self, device: Device) -> tuple[int, int]:
+        w = nm(self.sizes[device.group].w)
+        if device.is_pmos:
+            bottom = nm(self.t.p_bottom) + nm(self.plan.p_offset)
+            return bottom, bottom + w
+        top = nm(self.t.n_top) - nm(self.plan.n_offset)
+        return top - w, top
+
+
+@dataclass
+class Pad:
+    """Gate contact on a column's poly, with its poly pad and Metal1 landing."""
+    column: int
+    x: int
+    y: int
+    vertical: bool = False      # Metal1 endcaps above and below
+
+
+@dataclass
+class PolyStrap:
+    first: int
+    last: int
+    y0: int                      # bottom edge of the strap
+
+
+@dataclass
+class Wire:
+    net: str
+    points: list[tuple[int, int]]
+    width: int = 160
+
+
+@dataclass
+class Via:
+    net: str
+    x: int
+    y: int
+
+
+@dataclass
+class Wiring:
+    pads: list[Pad] = field(default_factory=list)
+    straps: list[PolyStrap] = field(default_factory=list)
+    wires: list[Wire] = field(default_factory=list)
+    vias: list[Via] = field(default_factory=list)
+    metal2: list[Wire] = field(default_factory=list)
+
+
+@dataclass
+class Plan:
+    p_row: str
+    n_row: str
+    wiring: object                     # function(Geometry) -> Wiring
+    shift: float = 0.0
+    sites: int | None = None
+    gap_min: dict[int, float] = field(default_factory=dict)
+    contact_limits: dict[tuple[str, int], tuple[float, float]] = field(default_factory=dict)
+    p_offset: float = 0.0              # PMOS rows start this far above the device region's bottom
+    n_offset: float = 0.0              # NMOS rows end this far below the device region's top
+
+
+def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Template | None = None) -> Canvas:
+    template = template or tp.load()
+    g = Geometry(circuit, sizes, plan, template)
+    r = g.r
+    e = template.edges
+    canvas = Canvas(circuit.name, g.width)
+    w = g.width
+    wiring: Wiring = plan.wiring(g)
+
+    # template: wells, implants, ties, rails
+    canvas.add(tp.NWELL, -nm(e.nwell.overhang), nm(e.nwell.y0), w + nm(e.nwell.overhang), nm(e.nwell.y1))
+    for band in (e.psd_low, e.psd_high):
+        canvas.add(tp.PSD, -nm(band.overhang), nm(band.y0), w + nm(band.overhang), nm(band.y1))
+    for band, net in ((e.tie_low, "VSS"), (e.tie_high, "VDD")):
+        canvas.add(tp.ACTIV, 0, nm(band.y0), w, nm(band.y1), net)
+    for band, net in ((e.rail_low, "VSS"), (e.rail_high, "VDD")):
+        canvas.add(tp.METAL1, 0, nm(band.y0), w, nm(band.y1), net)
+    cont = nm(r["Cnt.a"])
+    for site in range(g.sites):
+        x0 = site * nm(tp.SITE_W) + nm(e.tie_contact_x)
+        for y, net in ((0, "VSS"), (nm(tp.SITE_H), "VDD")):
+            canvas.add(tp.CONT, x0, y - cont // 2, x0 + cont, y + cont // 2, net)
+    canvas.add(tp.BOUNDARY, 0, 0, w, nm(tp.SITE_H))
+
+    # diffusion
+    end_span = nm(r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"])
+    for row in ("p", "n"):
+        order = g.rows[row][0]
+        for column, device in enumerate(order):
+            y0, y1 = g.device_span(device)
+            left_gap, right_gap = g.gaps[(row, column)], g.gaps[(row, column + 1)]
+            x0 = g.left[column] - end_span if left_gap.kind != "shared" else (g.right(column - 1) + g.left[column]) // 2
+            x1 = g.right(column) + end_span if right_gap.kind != "shared" else (g.right(column) + g.left[column + 1]) // 2
+            canvas.add(tp.ACTIV, snap(x0 / 1000), y0, snap(x1 / 1000), y1, None)
+
+    # gates
+    extension = nm(r["Gat.c"])
+    p_order, n_order = g.rows["p"][0], g.rows["n"][0]
+    for column in range(g.columns):
+        bottom = g.device_span(n_order[column])[0] - extension
+        top = g.device_span(p_order[column])[1] + extension
+        for strap in wiring.straps:
+            if column in (strap.first, strap.last):
+                bottom = min(bottom, strap.y0)
+                top = max(top, strap.y0 + g.length[column])
+        canvas.add(tp.GATPOLY, g.left[column], bottom, g.right(column), top, g.gate_net[column])
+    for strap in wiring.straps:
+        canvas.add(tp.GATPOLY, g.left[strap.first], strap.y0, g.right(strap.last), strap.y0 + nm(r["Gat.a"]),
+                   g.gate_net[strap.first])
+
+    # diffusion contacts and their Metal1
+    enclosure = nm(r["Cnt.c"])
+    space = nm(r["Cnt.b"])
+    endcap = nm(r["M1.c1"])
+    for (row, index), gap in g.gaps.items():
+        order = g.rows[row][0]
+        neighbours = [order[c] for c in (index - 1, index) if 0 <= c < g.columns]
+        for side, (net, wanted) in enumerate(zip(gap.nets, gap.contacted)):
+            if not wanted:
+                continue
+            if gap.kind == "break":
+                spans = [g.device_span(neighbours[side])]
+            else:
+                spans = [g.device_span(d) for d in neighbours]
+            low = max(s[0] for s in spans) + enclosure
+            high = min(s[1] for s in spans) - enclosure
+            if gap.limit:
+                low, high = max(low, gap.limit[0]), min(high, gap.limit[1])
+            if high - low < cont:
+                raise PlanError(f"{row} gap {index} ({net}): no room for a contact between {low} and {high} nm")
+            count = (high - low - cont) // (cont + space) + 1
+            pitch = 0 if count == 1 else ((high - low - cont) // (count - 1)) // 5 * 5
+            start = low if count > 1 else snap((low + high - cont) / 2000)
+            x = gap.x[side]
+            ys = [start + k * pitch for k in range(count)]
+            for y in ys:
+                canvas.add(tp.CONT, x - cont // 2, y, x + cont // 2, y + cont, net)
+            y0, y1 = ys[0] - endcap, ys[-1] + cont + endcap
+            if net == "VSS" and row == "n":
+                y0 = 0
+            if net == "VDD" and row == "p":
+                y1 = nm(tp.SITE_H)
+            canvas.add(tp.METAL1, x - cont // 2, y0, x + cont // 2, y1, net)
+
+    # gate contacts
+    pad_half = cont // 2 + nm(r["Cnt.d"])
+    for pad in wiring.pads:
+        net = g.gate_net[pad.column]
+        canvas.add(tp.CONT, pad.x - cont // 2, pad.y - cont // 2, pad.x + cont // 2, pad.y + cont // 2, net)
+        canvas.add(tp.GATPOLY, pad.x - pad_half, pad.y - pad_half, pad.x + pad_half, pad.y + pad_half, net)
+        x0, x1 = sorted((pad.x, g.col(pad.column)))
+        canvas.add(tp.GATPOLY, min(x0 - pad_half, g.left[pad.column]), pad.y - pad_half,
+                   max(x1 + pad_half, g.right(pad.column)), pad.y + pad_half, net)
+        if pad.vertical:
+            canvas.add(tp.METAL1, pad.x - cont // 2, pad.y - cont // 2 - endcap,
+                       pad.x + cont // 2, pad.y + cont // 2 + endcap, net)
+        else:
+            canvas.add(tp.METAL1, pad.x - cont // 2 - endcap, pad.y - cont // 2,
+                       pad.x + cont // 2 + endcap, pad.y + cont // 2, net)
+
+    # Metal1 and Metal2 paths, Via1
+    for layer, wires in ((tp.METAL1, wiring.wires), (tp.METAL2, wiring.metal2)):
+        for wire in wires:
+            half = wire.width // 2
+            for (xa, ya), (xb, yb) in zip(wire.points, wire.points[1:]):
+                if xa != xb and ya != yb:
+                    raise PlanError(f"wire of {wire.net} bends between {(xa, ya)} and {(xb, yb)}")
+                canvas.add(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half,
+                           wire.net)
+    via = nm(r["V1.a"])
+    for v in wiring.vias:
+        canvas.add(tp.VIA1, v.x - via // 2, v.y - via // 2, v.x + via // 2, v.y + via // 2, v.net)
+
+    label_pins(canvas, circuit, g.width)
+    return canvas
+
+
+VIA_PAD = (290, 210)    # Via1 with V1.c1 endcaps one way and V1.c the other, in nm
+
+
+def access(canvas: Canvas, net: str) -> list[tuple[int, int]]:
+    """Track crossings where a Via1 landing lies wholly inside one Metal1 shape of the net."""
+    shapes = canvas.net_shapes(net)
+    found = []
+    for x_um, y_um in tp.access_points(canvas.width / 1000):
+        x, y = nm(x_um), nm(y_um)
+        for long, short in (VIA_PAD, VIA_PAD[::-1]):
+            box = (x - long // 2, y - short // 2, x + long // 2, y + short // 2)
+            if any(s.contains(*box) for s in shapes):
+                found.append((x, y))
+                break
+    return found
+
+
+def label_pins(canvas: Canvas, circuit: Circuit, width: int) -> None:
+    for net in [*circuit.inputs, *circuit.outputs]:
+        points = access(canvas, net)
+        if len(points) < 2:
+            raise PlanError(f"{circuit.name}: pin {net} has {len(points)} access points, needs two")
+        for shape in canvas.net_shapes(net):
+            canvas.add(tp.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, net)
+        x, y = points[0]
+        canvas.labels.append(Label(net, x, y))
+    for net, y in (("VSS", 0), ("VDD", nm(tp.SITE_H))):
+        for shape in canvas.net_shapes(net):
+            if shape.y0 <= y <= shape.y1 and shape.x0 == 0 and shape.x1 == width:
+                canvas.add(tp.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, net)
+        canvas.labels.append(Label(net, width // 2, y))

@@ -1,0 +1,505 @@
+"""Liberty: the function syntax, the writer of our libraries, and a reader for their tables."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from naplait.views import write_atomic
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# Boolean functions
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def parse_function(text: str):
+    """A Liberty function as a tree: ("pin", name), ("const", 0|1), ("not", x), ("and"|"or"|"xor", a, b)."""
+    tokens = []
+    for name, constant, symbol in _TOKEN.findall(text):
+        if name:
+            tokens.append(("pin", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol.strip():
+            tokens.append(("op", symbol))
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ("end", "")
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def expression():
+        tree = conjunction()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            tree = ("or", tree, conjunction())
+        return tree
+
+    def conjunction():
+        tree = exclusive()
+        while peek() in (("op", "&"), ("op", "*")) or peek()[0] in ("pin", "const") or peek() in (("op", "("), ("op", "!")):
+            if peek()[0] == "op" and peek()[1] in "&*":
+                take()
+            tree = ("and", tree, exclusive())
+        return tree
+
+    def exclusive():
+        tree = unary()
+        while peek() == ("op", "^"):
+            take()
+            tree = ("xor", tree, unary())
+        return tree
+
+    def unary():
+        if peek() == ("op", "!"):
+            take()
+            return ("not", unary())
+        tree = primary()
+        while peek() == ("op", "'"):
+            take()
+            tree = ("not", tree)
+        return tree
+
+    def primary():
+        kind, value = peek()
+        take()
+        if kind in ("pin", "const"):
+            return (kind, value)
+        if (kind, value) == ("op", "("):
+            tree = expression()
+            if peek() != ("op", ")"):
+                raise LibertyError(f"unbalanced parentheses in function {text!r}")
+            take()
+            return tree
+        raise LibertyError(f"cannot read function {text!r}")
+
+    if not tokens:
+        raise LibertyError("empty function")
+    tree = expression()
+    if position != len(tokens):
+        raise LibertyError(f"cannot read function {text!r} past token {position}")
+    return tree
+
+
+def pins_of(tree) -> set[str]:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(pins_of(branch) for branch in tree[1:]))
+
+
+def evaluate(tree, levels: dict[str, int]) -> int:
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in levels:
+            raise LibertyError(f"no level for pin {tree[1]}")
+        return int(levels[tree[1]])
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], levels)
+    left, right = evaluate(tree[1], levels), evaluate(tree[2], levels)
+    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+
+
+def to_verilog(tree) -> str:
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1]
+    if kind == "const":
+        return f"1'b{tree[1]}"
+    if kind == "not":
+        return f"~{to_verilog(tree[1])}"
+    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+    return f"({to_verilog(tree[1])} {symbol} {to_verilog(tree[2])})"
+
+
+def condition(levels: dict[str, int]) -> str:
+    """A `when` string for fixed pin levels, in the given order: {"A0": 1, "S": 0} is "A0&!S"."""
+    return "&".join(name if level else f"!{name}" for name, level in levels.items()) or "1"
+
+
+# Our libraries
+
+@dataclass
+class Arc:
+    pin: str
+    related: str
+    when: str
+    sense: str                        # positive_unate or negative_unate
+    tables: dict[str, list[list[float]]]   # cell_rise cell_fall rise_transition fall_transition, in ns
+    energy: dict[str, list[list[float]]]   # rise_power fall_power, in pJ
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float                       # um2
+    inputs: dict[str, float]          # pin capacitance, pF
+    outputs: dict[str, str]           # function
+    leakage: list[tuple[str, float]]  # (when, pW)
+    arcs: list[Arc] = field(default_factory=list)
+
+
+@dataclass
+class Library:
+    name: str
+    corner: str
+    vdd: float
+    temp: float
+    slews: list[float]                # ns
+    loads: list[float]                # pF
+    cells: list[Cell]
+
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+SENSES = ("positive_unate", "negative_unate")
+
+
+def number(value: float) -> str:
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{value!r} is no finite number")
+    text = f"{value:.6g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def _check_grid(name: str, values: list[float]) -> None:
+    if len(values) < 2 or any(not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values):
+        raise LibertyError(f"{name} index {values!r} needs two or more positive numbers")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{name} index {values!r} does not rise")
+
+
+def check(library: Library) -> None:
+    """Every figure present, finite and of the grid's shape, before a byte is written."""
+    _check_grid("slew", library.slews)
+    _check_grid("load", library.loads)
+    shape = (len(library.slews), len(library.loads))
+    if not library.cells:
+        raise LibertyError(f"library {library.name} has no cells")
+    for cell in library.cells:
+        where = f"{library.name}/{cell.name}"
+        if not (isinstance(cell.area, (int, float)) and math.isfinite(cell.area) and cell.area > 0):
+            raise LibertyError(f"{where}: area {cell.area!r} is not a positive number")
+        for pin, farads in cell.inputs.items():
+            if not (isinstance(farads, (int, float)) and math.isfinite(farads) and farads > 0):
+                raise LibertyError(f"{where}: pin {pin} has capacitance {farads!r}")
+        if not cell.leakage:
+            raise LibertyError(f"{where}: no leakage")
+        for when, watts in cell.leakage:
+            number(watts)
+            parse_function(when)
+        for pin, function in cell.outputs.items():
+            unknown = pins_of(parse_function(function)) - set(cell.inputs)
+            if unknown:
+                raise LibertyError(f"{where}: function of {pin} names {', '.join(sorted(unknown))}")
+            if not any(arc.pin == pin for arc in cell.arcs):
+                raise LibertyError(f"{where}: output {pin} has no timing arc")
+        for arc in cell.arcs:
+            label = f"{where} {arc.related}->{arc.pin} when {arc.when}"
+            if arc.pin not in cell.outputs or arc.related not in cell.inputs:
+                raise LibertyError(f"{label}: unknown pin")
+            if arc.sense not in SENSES:
+                raise LibertyError(f"{label}: timing sense {arc.sense!r}")
+            for kind, tables in (("timing", arc.tables), ("energy", arc.energy)):
+                names = TIMING_TABLES if kind == "timing" else ENERGY_TABLES
+                for table_name in names:
+                    if table_name not in tables:
+                        raise LibertyError(f"{label}: no {table_name} table")
+                    values = np.array(tables[table_name], dtype=object)
+                    if values.shape != shape:
+                        raise LibertyError(f"{label}: {table_name} is {values.shape}, not {shape}")
+                    for value in values.flat:
+                        try:
+                            number(value)
+                        except LibertyError as error:
+                            raise LibertyError(f"{label}: {table_name}: {error}") from None
+                    if table_name.endswith("transition") and min(values.flat) <= 0:
+                        raise LibertyError(f"{label}: {table_name} holds a slew of zero or less")
+
+
+def format_library(library: Library) -> str:
+    check(library)
+    slews = ", ".join(number(value) for value in library.slews)
+    loads = ", ".join(number(value) for value in library.loads)
+    size = f"{len(library.slews)}x{len(library.loads)}"
+    lines = [
+        f"library ({library.name}) {{",
+        '  comment : "naplait cells, characterised with ngspice on their extracted netlists";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.002;",
+        "  default_input_pin_cap : 0.002;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {number(library.slews[-1])};",
+    ]
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
+                  f"  slew_lower_threshold_pct_{edge} : 20;", f"  slew_upper_threshold_pct_{edge} : 80;"]
+    lines += [
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(library.temp)};",
+        f"  nom_voltage : {number(library.vdd)};",
+        f"  operating_conditions ({library.corner}) {{",
+        "    process : 1;",
+        f"    temperature : {number(library.temp)};",
+        f"    voltage : {number(library.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {library.corner};",
+        f"  lu_table_template (delay_{size}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+        f"  power_lut_template (energy_{size}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+    ]
+
+    def table(indent: str, kind: str, template: str, values: list[list[float]]) -> list[str]:
+        rows = [", ".join(number(value) for value in row) for row in values]
+        body = [f'{indent}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
+        return [f"{indent}{kind} ({template}) {{",
+                f'{indent}  index_1 ("{slews}");',
+                f'{indent}  index_2 ("{loads}");',
+                f"{indent}  values ( \\",
+                *[f"  {line}" for line in body],
+                f"{indent}  );",
+                f"{indent}}}"]
+
+    for cell in library.cells:
+        leakage = [watts for _, watts in cell.leakage]
+        lines += [f"  cell ({cell.name}) {{",
+                  f"    area : {number(cell.area)};",
+                  f"    cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
+        for when, watts in cell.leakage:
+            lines += ["    leakage_power () {", f"      value : {number(watts)};", f'      when : "{when}";', "    }"]
+        for pin, farads in cell.inputs.items():
+            lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number(farads)};", "    }"]
+        for pin, function in cell.outputs.items():
+            lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+                      f"      max_capacitance : {number(library.loads[-1])};"]
+            for arc in (arc for arc in cell.arcs if arc.pin == pin):
+                lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
+                          "        timing_type : combinational;", f'        when : "{arc.when}";']
+                for kind in TIMING_TABLES:
+                    lines += table("        ", kind, f"delay_{size}", arc.tables[kind])
+                lines.append("      }")
+            for arc in (arc for arc in cell.arcs if arc.pin == pin):
+                lines += ["      internal_power () {", f'        related_pin : "{arc.related}";', f'        when : "{arc.when}";']
+                for kind in ENERGY_TABLES:
+                    lines += table("        ", kind, f"energy_{size}", arc.energy[kind])
+                lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def write_library(library: Library, path: Path) -> None:
+    write_atomic(Path(path), format_library(library))
+
+
+# Reading
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict[str, list[str]] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def all(self, kind: str) -> list["Group"]:
+        return [group for group in self.groups if group.kind == kind]
+
+    def get(self, key: str, default: str | None = None) -> str | None:
+        values = self.attributes.get(key)
+        return values[0] if values else default
+
+    def one(self, kind: str, name: str) -> "Group":
+        found = [group for group in self.groups if group.kind == kind and group.name == name]
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} {self.name} has {len(found)} {kind} groups named {name!r}")
+        return found[0]
+
+
+_LEXEME = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
+
+
+def _tokens(text: str):
+    position, line = 0, 1
+    while position < len(text):
+        match = _LEXEME.match(text, position)
+        if not match:
+            raise LibertyError(f"line {line}: cannot read {text[position:position + 20]!r}")
+        word = match[0]
+        if not (word.isspace() or word.startswith(("/*", "//")) or word == "\\\n"):
+            yield word, line
+        line += word.count("\n")
+        position = match.end()
+
+
+def parse_library(text: str) -> Group:
+    """A Liberty text as nested groups; anything it cannot place raises, with the line."""
+    tokens = list(_tokens(text))
+    position = 0
+
+    def take(expected: str | None = None):
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"the file ends inside a group (expected {expected or 'more'})")
+        word, line = tokens[position]
+        if expected is not None and word != expected:
+            raise LibertyError(f"line {line}: expected {expected!r}, found {word!r}")
+        position += 1
+        return word, line
+
+    def arguments():
+        values, current = [], []
+        while True:
+            word, _ = take()
+            if word == ")":
+                break
+            if word == ",":
+                values.append(" ".join(current))
+                current = []
+            else:
+                current.append(word.strip('"') if word.startswith('"') else word)
+        if current or values:
+            values.append(" ".join(current))
+        return values
+
+    def body(group: Group):
+        while True:
+            word, line = take()
+            if word == "}":
+                return
+            if not re.fullmatch(r"[A-Za-z_]\w*", word):
+                raise LibertyError(f"line {line}: unexpected {word!r}")
+            following, _ = take()
+            if following == ":":
+                value, _ = take()
+                value = value.strip('"') if value.startswith('"') else value
+                take(";")
+                group.attributes.setdefault(word, []).append(value)
+            elif following == "(":
+                values = arguments()
+                after, after_line = take()
+                if after == "{":
+                    child = Group(word, values[0] if values else "")
+                    body(child)
+                    group.groups.append(child)
+                elif after == ";":
+                    group.attributes.setdefault(word, []).append(", ".join(values))
+                else:
+                    raise LibertyError(f"line {after_line}: expected '{{' or ';' after {word}(...), found {after!r}")
+            else:
+                raise LibertyError(f"line {line}: expected ':' or '(' after {word!r}, found {following!r}")
+
+    word, _ = take()
+    if word != "library":
+        raise LibertyError(f"the file does not begin with a library group (found {word!r})")
+    take("(")
+    names = arguments()
+    take("{")
+    library = Group("library", names[0] if names else "")
+    body(library)
+    if position != len(tokens):
+        raise LibertyError(f"line {tokens[position][1]}: text after the library group")
+    return library
+
+
+def read_library(path: Path) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    try:
+        return parse_library(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def _floats(text: str, where: str) -> list[float]:
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+@dataclass
+class Table:
+    slews: np.ndarray
+    loads: np.ndarray
+    values: np.ndarray
+
+    def at(self, slew: float, load: float) -> float:
+        """Bilinear interpolation inside the grid; a point outside it raises."""
+        for name, value, index in (("slew", slew, self.slews), ("load", load, self.loads)):
+            if not index[0] - 1e-12 <= value <= index[-1] + 1e-12:
+                raise LibertyError(f"{name} {value} lies outside the index {index[0]} to {index[-1]}")
+        row = np.array([np.interp(load, self.loads, line) for line in self.values])
+        return float(np.interp(slew, self.slews, row))
+
+    def nearest(self, slew: float, load: float) -> float:
+        return float(self.values[np.abs(self.slews - slew).argmin(), np.abs(self.loads - load).argmin()])
+
+
+def table(group: Group, library: Group) -> Table:
+    """A two-index table, with the template's index where the group gives none."""
+    where = f"{group.kind} ({group.name})"
+    template = next((other for other in library.groups if other.kind.endswith("_template") and other.name == group.name), None)
+    if template is None:
+        raise LibertyError(f"{where}: no template {group.name}")
+    variables = [template.get("variable_1"), template.get("variable_2")]
+    if variables[0] not in ("input_net_transition", "input_transition_time") or variables[1] != "total_output_net_capacitance":
+        raise LibertyError(f"{where}: template {group.name} is indexed by {variables}, not input slew by output load")
+    slews = _floats(group.get("index_1") or template.get("index_1") or "", where)
+    loads = _floats(group.get("index_2") or template.get("index_2") or "", where)
+    rows = group.attributes.get("values")
+    if not rows:
+        raise LibertyError(f"{where}: no values")
+    values = np.array(_floats(rows[0], where))
+    if len(slews) < 2 or len(loads) < 2 or values.size != len(slews) * len(loads):
+        raise LibertyError(f"{where}: {values.size} values for a {len(slews)} by {len(loads)} grid")
+    return Table(np.array(slews), np.array(loads), values.reshape(len(slews), len(loads)))
+
+
+def arc_tables(library: Group, cell: str, pin: str, related: str, kind: str) -> list[tuple[str, Table]]:
+    """(when, table) of every timing group of the cell's output pin for one related pin and table kind."""
+    found = []
+    pin_group = library.one("cell", cell).one("pin", pin)
+    for timing in pin_group.all("timing"):
+        if timing.get("related_pin") != related:
+            continue
+        groups = timing.all(kind)
+        if len(groups) != 1:
+            raise LibertyError(f"{cell} {related}->{pin} when {timing.get('when', '1')}: {len(groups)} {kind} tables")
+        found.append((timing.get("when", "1"), table(groups[0], library)))
+    return found

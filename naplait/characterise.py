@@ -32,6 +32,8 @@ SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 50.0
 SETTLED_SHARE = 0.02
 WINDOW_TRIES = 3
+INPUT_EDGES = ("up", "down")
+LARGEST_STEP = 20e-12
 
 CORNER_NAMES = ("typ_1p20V_25C", "slow_1p08V_125C")
 
@@ -156,18 +158,26 @@ def check_netlist(path: Path, circuit: Circuit) -> None:
                                     f"and its circuit {' '.join(circuit.ports)}")
 
 
-def window(slew: float, settle: float) -> float:
-    """Time given to each edge, ns: the ramp, then the settling time."""
-    return slew / (SLEW_HIGH - SLEW_LOW) + settle
+@dataclass(frozen=True)
+class Schedule:
+    """One input edge from a DC operating point, in seconds."""
+    ramp: float
+    start: float
+    stop: float
 
 
-def default_settle() -> float:
-    return SETTLE_NS + SETTLE_NS_PER_PF * max(LOADS)
+def schedule(slew: float, load: float, stretch: float = 1.0) -> Schedule:
+    """slew in ns and load in pF; the edge gets its rail-to-rail ramp and a settling time that grows with the load."""
+    ramp = round(slew / (SLEW_HIGH - SLEW_LOW) * 1e-9, 15)
+    start = round(LEAD_NS * 1e-9, 15)
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * load) * stretch * 1e-9
+    return Schedule(ramp, start, round(start + ramp + settle, 15))
 
 
-def edge_starts(slew: float, settle: float) -> list[float]:
-    """Start of each input edge, ns: a rise and a fall to set the inner nodes, then the measured rise and fall."""
-    return [LEAD_NS + at * window(slew, settle) for at in range(4)]
+def pwl(plan: Schedule, vdd: float, rising: bool) -> str:
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [(0.0, low), (plan.start, low), (round(plan.start + plan.ramp, 15), high)]
+    return " ".join(f"{moment:.9g} {volts:.9g}" for moment, volts in points)
 
 
 def _fixture(circuit: Circuit, netlist: Path, corner: spice.Corner) -> list[str]:
@@ -179,35 +189,30 @@ def _fixture(circuit: Circuit, netlist: Path, corner: spice.Corner) -> list[str]
     ]
 
 
-def arc_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, arc: ArcPlan, slew: float, settle: float) -> str:
-    ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    starts = edge_starts(slew, settle)
-    stop = starts[-1] + window(slew, settle)
-    points = ["0 0"]
-    level = 0.0
-    for start in starts:
-        points.append(f"{start:.6g}n {level:.6g}")
-        level = corner.vdd - level
-        points.append(f"{start + ramp:.6g}n {level:.6g}")
+def arc_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, arc: ArcPlan, slew: float, stretch: float) -> str:
+    """Each load gets two transients, the related input rising and then falling, each from its DC operating point."""
     side = dict(arc.side)
+    source = f"v{node(arc.related)}"
     lines = _fixture(circuit, netlist, corner)
     for name in circuit.inputs:
         if name == arc.related:
-            lines.append(f"v{node(name)} {node(name)} 0 pwl({' '.join(points)})")
+            lines.append(f"{source} {node(name)} 0 pwl({pwl(schedule(slew, LOADS[0]), corner.vdd, True)})")
         else:
             lines.append(f"v{node(name)} {node(name)} 0 {side[name] * corner.vdd:g}")
     for name in circuit.outputs:
         lines.append(f"cload_{node(name)} {node(name)} 0 {LOADS[0]:g}p")
 
-    largest_step = min(0.02, ramp / 4)
     probes = " ".join([f"v({node(arc.related)})", *(f"v({node(name)})" for name in circuit.outputs),
-                       "i(vvdd)", f"i(v{node(arc.related)})"])
+                       "i(vvdd)", f"i({source})"])
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for at, load in enumerate(LOADS):
-        control += [f"alter cload_{node(arc.pin)} = {load:g}p",
-                    f"tran {largest_step / 10:.6g}n {stop:.6g}n 0 {largest_step:.6g}n",
-                    f"wrdata load{at}.txt {probes}",
-                    "destroy all"]
+        plan = schedule(slew, load, stretch)
+        control.append(f"alter cload_{node(arc.pin)} = {load:g}p")
+        for edge in INPUT_EDGES:
+            control += [f"alter @{source}[pwl] = [ {pwl(plan, corner.vdd, edge == 'up')} ]",
+                        f"tran {LARGEST_STEP / 20:.6g} {plan.stop:.9g} 0 {LARGEST_STEP:.6g}",
+                        f"wrdata load{at}_{edge}.txt {probes}",
+                        "destroy all"]
     title = f"{circuit.name} {arc.related}->{arc.pin} when {arc.when}, slew {slew:g} ns, {corner.name}"
     return spice.compose(title, corner, lines, control)
 
@@ -235,37 +240,33 @@ class EdgeFigures:
 
 
 def measure_arc_run(result: spice.Result, circuit: Circuit, corner: spice.Corner, arc: ArcPlan,
-                    slew: float, settle: float) -> tuple[list[dict[str, EdgeFigures]], bool]:
+                    slew: float, stretch: float) -> tuple[list[dict[str, EdgeFigures]], bool]:
     """Per load, the figures of the output's rise and fall, and whether every edge settled in its window."""
-    ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    starts = edge_starts(slew, settle)
-    stop = starts[-1] + window(slew, settle)
     columns = 2 + len(circuit.outputs) + 2
     output = 2 + circuit.outputs.index(arc.pin)
+    tolerance = SETTLED_SHARE * corner.vdd
     figures, settled = [], True
     for at, load in enumerate(LOADS):
-        data = result.table(f"load{at}.txt", columns)
-        time, volts, supply, source = data[:, 0] * 1e9, data[:, output], -data[:, -2], -data[:, -1]
-        if time[-1] < stop * (1 - 1e-6):
-            raise spice.SimulationError(f"{result.deck}: load{at}.txt ends at {time[-1]:g} ns, before {stop:g} ns")
+        plan = schedule(slew, load, stretch)
         per_edge = {}
-        for index, (start, edge) in enumerate(zip(starts[2:], arc.output_edges())):
-            end = starts[2 + index + 1] if index == 0 else stop
+        for input_edge, edge in zip(INPUT_EDGES, arc.output_edges()):
+            data = result.table(f"load{at}_{input_edge}.txt", columns)
+            time, volts, supply, source = data[:, 0], data[:, output], -data[:, -2], -data[:, -1]
+            if time[-1] < plan.stop * (1 - 1e-9):
+                raise spice.SimulationError(f"{result.deck}: load{at}_{input_edge}.txt ends at {time[-1]:g} s, before {plan.stop:g} s")
             rising = edge == "rise"
-            rail_before, rail_after = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
-            tolerance = SETTLED_SHARE * corner.vdd
-            if abs(level_at(time, volts, start) - rail_before) > tolerance or abs(level_at(time, volts, end) - rail_after) > tolerance:
+            before, after = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
+            if abs(level_at(time, volts, plan.start) - before) > tolerance or abs(volts[-1] - after) > tolerance:
                 settled = False
-            found = transition(time, volts, corner.vdd, rising, start, end)
             figure = EdgeFigures()
-            if found:
-                figure.delay = found[0] - (start + ramp / 2)
-                figure.slew = found[1]
-            joules = corner.vdd * charge(time * 1e-9, supply, start * 1e-9, end * 1e-9)
+            if found := transition(time, volts, corner.vdd, rising, plan.start, plan.stop):
+                figure.delay = (found[0] - (plan.start + plan.ramp / 2)) * 1e9
+                figure.slew = found[1] * 1e9
+            joules = corner.vdd * charge(time, supply, plan.start, plan.stop)
             if rising:
                 joules -= load * 1e-12 * corner.vdd ** 2
             figure.energy = joules * 1e12
-            figure.input_charge = charge(time * 1e-9, source, start * 1e-9, end * 1e-9)
+            figure.input_charge = charge(time, source, plan.start, plan.stop)
             per_edge[edge] = figure
         figures.append(per_edge)
     return figures, settled
@@ -290,13 +291,13 @@ class Job:
     netlist: Path
     arc: ArcPlan | None
     slew: float | None
-    settle: float
+    stretch: float
     folder: Path
 
     def deck(self) -> str:
         if self.arc is None:
             return leakage_deck(self.circuit, self.corner, self.netlist)
-        return arc_deck(self.circuit, self.corner, self.netlist, self.arc, self.slew, self.settle)
+        return arc_deck(self.circuit, self.corner, self.netlist, self.arc, self.slew, self.stretch)
 
 
 def plan(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_dir: Path) -> list[Job]:
@@ -307,10 +308,10 @@ def plan(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_d
             netlist = Path(netlist_dir) / f"{name}.spice"
             check_netlist(netlist, circuit)
             base = Path(sim_dir) / corner.name / name
-            jobs.append(Job(circuit, corner, netlist, None, None, 0.0, base / "leakage"))
+            jobs.append(Job(circuit, corner, netlist, None, None, 1.0, base / "leakage"))
             for arc in arc_plans(circuit):
                 for at, slew in enumerate(SLEWS):
-                    jobs.append(Job(circuit, corner, netlist, arc, slew, default_settle(), base / f"{arc.label}_s{at}"))
+                    jobs.append(Job(circuit, corner, netlist, arc, slew, 1.0, base / f"{arc.label}_s{at}"))
     return jobs
 
 
@@ -326,18 +327,18 @@ def simulate(jobs: list[Job], workers: int | None = None) -> dict[int, tuple]:
             if job.arc is None:
                 outcome[at] = (read_leakage(result, job.circuit),)
                 continue
-            figures, settled = measure_arc_run(result, job.circuit, job.corner, job.arc, job.slew, job.settle)
+            figures, settled = measure_arc_run(result, job.circuit, job.corner, job.arc, job.slew, job.stretch)
             outcome[at] = (figures, result.deck)
             if not settled:
                 again.append(at)
         if not again:
             return outcome
         for at in again:
-            jobs[at].settle *= 2
+            jobs[at].stretch *= 2
         pending = again
     job = jobs[pending[0]]
     raise CharacterisationError(f"{job.circuit.name} {job.arc.related}->{job.arc.pin} when {job.arc.when} at {job.corner.name}: "
-                                f"the output does not settle within {window(job.slew, job.settle):g} ns; see {job.folder}")
+                                f"the output does not settle in {job.stretch:g} times the usual window; see {job.folder}")
 
 
 def assemble(names: list[str], corner: spice.Corner, jobs: list[Job], outcome: dict[int, tuple],

@@ -346,9 +346,8 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
         net = g.gate_net[pad.column]
         canvas.add(tp.CONT, pad.x - cont // 2, pad.y - cont // 2, pad.x + cont // 2, pad.y + cont // 2, net)
         canvas.add(tp.GATPOLY, pad.x - pad_half, pad.y - pad_half, pad.x + pad_half, pad.y + pad_half, net)
-        x0, x1 = sorted((pad.x, g.col(pad.column)))
-        canvas.add(tp.GATPOLY, min(x0 - pad_half, g.left[pad.column]), pad.y - pad_half,
-                   max(x1 + pad_half, g.right(pad.column)), pad.y + pad_half, net)
+        canvas.add(tp.GATPOLY, min(pad.x - pad_half, g.left[pad.column]), pad.y - pad_half,
+                   max(pad.x + pad_half, g.right(pad.column)), pad.y + pad_half, net)
         if pad.vertical:
             canvas.add(tp.METAL1, pad.x - cont // 2, pad.y - cont // 2 - endcap,
                        pad.x + cont // 2, pad.y + cont // 2 + endcap, net)

@@ -16,7 +16,7 @@ from typing import Callable
 
 import gdstk
 
-from naplait.rules import TABLE, Rule, RuleError, Rules, deck_path, load
+from naplait.rules import KIT, TABLE, Rule, RuleError, Rules, deck_path, load
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -39,6 +39,7 @@ SD = 400                # source or drain length beside a gate
 PAD = 100               # implant and metal margin around a tie or contact
 ROOM = 600              # well margin around diffusion
 LINE = 1000             # length of a plain test line
+CLEARANCE = 1500        # least gap between a structure and the edge of its region
 
 
 class CheckError(RuntimeError):
@@ -106,7 +107,7 @@ def ntap(s: Sketch, d: Dims, x: int, y: int) -> None:
 
 
 def nmos(s: Sketch, length: int, left: int = SD, top: int = 250, bottom: int = 250) -> int:
-    """NMOS of width TIE at the origin with a substrate tie below it; returns the gate's left edge."""
+    """NMOS of width TIE at the origin, with a substrate tie below it. Returns the gate's left edge."""
     s.box(ACTIV, 0, 0, left + length + SD, TIE)
     s.box(GATPOLY, left, -bottom, left + length, TIE + top)
     ptap(s, 0, -bottom - 3 * TIE)
@@ -117,14 +118,6 @@ def contact(s: Sketch, d: Dims, x: int, y: int) -> None:
     side = d.nm("Cnt.a")
     s.box(CONT, x, y, x + side, y + side)
     s.box(METAL1, x - PAD, y - PAD, x + side + PAD, y + side + PAD)
-
-
-def via(s: Sketch, d: Dims, x: int, y: int, m2: bool = True) -> None:
-    side = d.nm("V1.a")
-    s.box(VIA1, x, y, x + side, y + side)
-    s.box(METAL1, x - PAD, y - PAD, x + side + PAD, y + side + PAD)
-    if m2:
-        s.box(METAL2, x - PAD, y - PAD, x + side + PAD, y + side + 2 * PAD)
 
 
 # One structure per rule and value
@@ -279,7 +272,7 @@ def m1_c1(s: Sketch, d: Dims, v: int) -> None:
 
 
 def m1_d(s: Sketch, d: Dims, v: int) -> None:
-    width, length = area_sides(d, v, d.nm("M1.a") + PAD // 5)
+    width, length = area_sides(d, v, d.nm("M1.a"))
     s.box(METAL1, 0, 0, width, length)
 
 
@@ -317,6 +310,7 @@ def mn_b(s: Sketch, d: Dims, v: int) -> None:
 
 
 def mn_c(s: Sketch, d: Dims, v: int) -> None:
+    # One step past 0.005 the via edge lies on the Metal2 edge, which the deck still flags
     side = d.nm("V1.a")
     s.box(VIA1, 0, 0, side, side)
     s.box(METAL1, -PAD, -PAD, side + PAD, side + PAD)
@@ -416,6 +410,9 @@ def structures(rules: Rules, table: list[Rule] = TABLE) -> list[Structure]:
             probe.draw(past, dims, value - dims.grid)
         for sketch in (at, past):
             centre(sketch, 0, centre_y, dims.grid)
+            x0, y0, x1, y1 = sketch.extent()
+            if x0 - home[0] < CLEARANCE or home[2] - x1 < CLEARANCE or y0 - home[1] < CLEARANCE or home[3] - y1 < CLEARANCE:
+                raise RuleError(f"rule {rule.name}: the test structure does not fit its {PITCH / 1000:g} um region")
         found.append(Structure(rule, probe.category or rule.name, rules[rule.name],
                                "um2" if probe.area else "um", at, past, home=home))
     return found
@@ -453,14 +450,15 @@ def write_gds(found: list[Structure], path: Path) -> Path:
 
 def run_drc(gds: Path, run_dir: Path, pdk_root: str | None = None) -> Path:
     deck = deck_path(pdk_root)
-    script = deck.parents[1] / "run_drc.py"
+    script = Path(pdk_root or os.environ["PDK_ROOT"]) / KIT / RUN_DRC
     if not script.is_file():
         raise CheckError(f"the kit's DRC runner is missing: {script}")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
-    # run_drc.py exits 1 both when it finds violations and when it fails, so its message tells them apart
+    # The runner would otherwise read the pycell library's JSON, not the file the table reads. With more
+    # than one part (--mp) it logs a failed part and merges the others, so it runs as one part.
     python = os.environ.get("PYTHON_EXE") or sys.executable
     command = [
         python, str(script), f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={TOPCELL}",
@@ -474,6 +472,8 @@ def run_drc(gds: Path, run_dir: Path, pdk_root: str | None = None) -> Path:
         raise CheckError(f"cannot start the kit's DRC: {error}") from error
     output = done.stdout + done.stderr
     (run_dir / "run_drc.out").write_text(output)
+
+    # run_drc.py exits 1 both when it finds violations and when it fails, so its message tells them apart
     if done.returncode not in (0, 1) or (done.returncode == 1 and VIOLATIONS_FOUND not in output):
         tail = "\n".join(output.strip().splitlines()[-5:])
         raise CheckError(f"the kit's DRC failed with exit code {done.returncode}:\n{tail}")
@@ -630,6 +630,7 @@ def table(verdicts: list[Verdict], strays: list[Marker]) -> str:
 
 
 def check(rules: Rules, out: Path, pdk_root: str | None = None) -> tuple[list[Verdict], list[Marker]]:
+    deck_path(pdk_root)
     found = structures(rules)
     gds = write_gds(found, out / "rules.gds")
     report = run_drc(gds, out / "run", pdk_root)

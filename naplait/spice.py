@@ -94,7 +94,8 @@ def compose(title: str, corner: Corner, netlist: list[str], control: list[str],
 
 # Results
 
-_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = number", as print and meas write it; meas adds targ=, trig=, from= and the like
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$")
 _FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!\s*$", re.I)
 _MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\w+)\b", re.I)
 _ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)")

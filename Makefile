@@ -1,0 +1,60 @@
+# Naplait: cells, views and sign-off of the library
+SHELL := /bin/bash
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+NAPLAIT := $(PYTHON) -m naplait.cli
+CELLS := npl_xor2_1 npl_mux2_1
+TIMED := tools/timed
+
+.PHONY: library test install views extracted characterised models publish pytest signoff clean
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE_PYTHON) -c "import klayout.db" || { echo "the base Python needs the klayout module (set PYTHON_EXE)"; exit 1; }
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+views: install
+	$(NAPLAIT) generate $(CELLS)
+
+extracted: views
+	$(NAPLAIT) extract $(CELLS)
+
+characterised: extracted
+	$(NAPLAIT) characterise $(CELLS)
+
+models: install
+	$(NAPLAIT) verilog $(CELLS)
+
+# the main job: views, extraction, Liberty and Verilog, copied over the committed files
+library:
+	@rm -f build/stages.txt
+	$(TIMED) install $(MAKE) --no-print-directory install
+	$(TIMED) generate $(MAKE) --no-print-directory extracted
+	$(TIMED) characterise $(MAKE) --no-print-directory characterised
+	$(NAPLAIT) publish $(CELLS)
+	$(TIMED) verilog $(MAKE) --no-print-directory models
+	$(NAPLAIT) publish $(CELLS)
+
+pytest: install
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/naplait.toml
+
+# everything that CI runs
+test:
+	@rm -f build/stages.txt
+	$(TIMED) install $(MAKE) --no-print-directory install
+	$(TIMED) generate $(MAKE) --no-print-directory extracted
+	$(TIMED) characterise $(MAKE) --no-print-directory characterised
+	$(TIMED) verilog $(MAKE) --no-print-directory models
+	$(TIMED) pytest $(MAKE) --no-print-directory pytest
+	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@cat build/stages.txt
+
+clean:
+	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff

@@ -1,0 +1,96 @@
+"""Command line: naplait generate | extract | characterise | verilog | publish."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from naplait import cells
+from naplait.circuit import ROOT
+
+CONFIG = "signoff/naplait.toml"
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
+TYPICAL_LIB = "lib/naplait_typ_1p20V_25C.lib"
+
+
+def _names(given: list[str]) -> list[str]:
+    names = given or cells.CELLS
+    for name in names:
+        cells.module(name)
+    return names
+
+
+def generate(args) -> None:
+    from naplait import generate as gen
+    for name in _names(args.cells):
+        canvas = gen.generate(name)
+        print(f"{name}: {canvas.width / 1000:.2f} um wide, {gen.area_um2(canvas)} um2")
+
+
+def extract(args) -> None:
+    if shutil.which("signoff") is None:
+        raise SystemExit("naplait: the signoff command is not on PATH, so nothing can be extracted")
+    for name in _names(args.cells):
+        result = subprocess.run(["signoff", "extract", CONFIG, name], cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        if result.returncode or not (ROOT / "build" / "extracted" / f"{name}.spice").is_file():
+            sys.stderr.write(result.stderr)
+            raise SystemExit(f"naplait: extraction of {name} failed")
+
+
+def characterise(args) -> None:
+    from naplait import characterise as char, generate as gen, layout
+    names = _names(args.cells)
+    areas = {}
+    for name in names:
+        canvas = layout.draw(cells.circuit(name), cells.sizing(name), cells.module(name).plan())
+        areas[name] = gen.area_um2(canvas)
+    char.characterise_library(names, ROOT / "build" / "extracted", ROOT / "build" / "lib", areas)
+
+
+def verilog(args) -> None:
+    from naplait import verilog as vlog
+    vlog.write_models(_names(args.cells), ROOT / TYPICAL_LIB, ROOT / "build" / "verilog")
+
+
+def publish(args) -> None:
+    from naplait import generate as gen
+    names = _names(args.cells)
+    changed = gen.publish(names, {"lef": ".lef", "spice": ".spice", "verilog": ".v"})
+    changed += gen.publish([f"naplait_{corner}" for corner in CORNERS], {"lib": ".lib"})
+    for path in changed:
+        print(f"updated {path.relative_to(ROOT)}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="naplait")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, text in (
+        ("generate", generate, "write GDS, LEF and schematic of each cell under build/"),
+        ("extract", extract, "extract each cell with signoff extract"),
+        ("characterise", characterise, "write Liberty for every corner under build/lib"),
+        ("verilog", verilog, "write the Verilog models under build/verilog"),
+        ("publish", publish, "copy the built views over the committed ones"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cells", nargs="*")
+        command.set_defaults(function=function)
+    args = parser.parse_args(argv)
+    os.environ.setdefault("NAPLAIT_ROOT", str(ROOT))
+    start = time.monotonic()
+    try:
+        args.function(args)
+    except cells.UnknownCell as error:
+        print(f"naplait: {error.args[0]}", file=sys.stderr)
+        return 2
+    print(f"naplait {args.command}: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

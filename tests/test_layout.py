@@ -1,0 +1,81 @@
+import pytest
+
+from naplait import cells, layout, lef
+from naplait.circuit import SIZING_DIR, Size, SizingError, check_size, read_sizing
+from naplait.layout import Plan, PlanError, Wiring
+
+
+def test_width_under_the_floor_is_refused():
+    check_size("g", Size(w=0.30))
+    with pytest.raises(SizingError, match="under the 0.3 um floor"):
+        check_size("g", Size(w=0.295))
+
+
+def test_width_off_the_grid_is_refused():
+    with pytest.raises(SizingError, match="off the 0.005 um grid"):
+        check_size("g", Size(w=0.402))
+
+
+def test_short_gate_is_refused():
+    with pytest.raises(SizingError, match="Gat.a"):
+        check_size("g", Size(w=0.5, l=0.125))
+
+
+def test_sizing_file_errors(tmp_path):
+    circuit = cells.circuit("npl_xor2_1")
+    with pytest.raises(SizingError, match="no sizing file"):
+        read_sizing(tmp_path / "none.toml", circuit)
+    (tmp_path / "garbled.toml").write_text("[group.nor_p\nw = ")
+    with pytest.raises(SizingError):
+        read_sizing(tmp_path / "garbled.toml", circuit)
+    text = (SIZING_DIR / "npl_xor2_1.toml").read_text()
+    (tmp_path / "missing.toml").write_text(text.replace("[group.nor_p]", "[group.other]"))
+    with pytest.raises(SizingError, match="nor_p"):
+        read_sizing(tmp_path / "missing.toml", circuit)
+    (tmp_path / "under.toml").write_text(text.replace("w = 0.420", "w = 0.250"))
+    with pytest.raises(SizingError, match="floor"):
+        read_sizing(tmp_path / "under.toml", circuit)
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(cells.UnknownCell, match="npl_nand9_1"):
+        cells.circuit("npl_nand9_1")
+
+
+def test_device_wider_than_the_row_is_refused():
+    name = "npl_xor2_1"
+    sizes = dict(cells.sizing(name), aoi_n_in=Size(w=1.2))
+    with pytest.raises(PlanError, match="over the"):
+        layout.draw(cells.circuit(name), sizes, cells.module(name).plan())
+
+
+def test_plan_must_match_the_circuit():
+    name = "npl_xor2_1"
+    good = cells.module(name).plan()
+    wrong = Plan(good.p_row.replace("VDD MP1 p1", "p1 MP1 X"), good.n_row, good.wiring)
+    with pytest.raises(PlanError, match="MP1 between p1 and X"):
+        layout.draw(cells.circuit(name), cells.sizing(name), wrong)
+    short = Plan(good.p_row, good.n_row.rsplit(" MN5 ", 1)[0], lambda g: Wiring())
+    with pytest.raises(PlanError):
+        layout.draw(cells.circuit(name), cells.sizing(name), short)
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_width_change_moves_coordinates_only(name):
+    circuit, plan = cells.circuit(name), cells.module(name).plan()
+    sizes = cells.sizing(name)
+    group = circuit.devices[0].group
+    smaller = dict(sizes, **{group: Size(w=round(sizes[group].w - 0.05, 3))})
+    a = layout.draw(circuit, sizes, plan)
+    b = layout.draw(circuit, smaller, plan)
+    assert a.width == b.width
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_lef_pins_follow_the_port_order(name):
+    circuit = cells.circuit(name)
+    canvas = layout.draw(circuit, cells.sizing(name), cells.module(name).plan())
+    text = lef.write(canvas, circuit)
+    pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert pins == circuit.ports
+    assert text == lef.write(canvas, circuit)

@@ -1,0 +1,62 @@
+# Naplait
+
+Naplait sizes and lays out the sequential cells behind a serial link on IHP SG13G2, and keeps
+shrinking them while the post-layout results still hold. Every cell is drawn by our own Python
+generator as gdstk polygons on the kit's CoreSite (0.48 um by 3.78 um), from a rule table that is read
+out of the kit's KLayout DRC deck at run time. The cells share rows with the kit's own cells, so a
+block can mix both.
+
+A cell is described once, as its circuit (devices, ports, logic function) and its stick plan (the order
+of the gate columns in the PMOS and NMOS rows, shared or broken diffusion, and the wiring). The sizes
+come from `sizing/CELL.toml`. From that description the generator writes the GDS and the LEF, and, from
+the circuit alone, the schematic. Each cell is then extracted, simulated in ngspice at the typical and
+the slow corner, and written out as Liberty and Verilog.
+
+| Cell | Function | Area | Status |
+| --- | --- | --- | --- |
+| npl_xor2_1 | X = A ^ B | 8 sites, 14.52 um2 | signed off at both corners but for the open items of the library |
+| npl_mux2_1 | X = S ? A1 : A0 | 10 sites, 18.14 um2 | as above |
+
+The flip-flops, the clocked SR latch, the drive-2 cells, tap and fill, the demonstrator arrays and the
+routed block are not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes the
+circuits, and `doc/design_review.rst` the review of the plan.
+
+## Tools
+
+The project runs on a machine that has the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout (and a
+Python with its `klayout` module in `$PYTHON_EXE`), Magic, Netgen, Icarus Verilog, Yosys and OpenSTA.
+
+It also needs the machine's `signoff` command, which is the project's sign-off. Its last line is the
+verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+    make library    # installs what is missing, then generates, extracts, characterises and writes every view
+    make test       # everything that CI runs: the build, pytest and `signoff run signoff/naplait.toml`
+
+`make library` writes the views under `build/` and copies them over the committed `lef/`, `spice/`,
+`lib/` and `verilog/`. `make test` only builds under `build/`, and sign-off then checks that the
+committed views equal the fresh ones. Each stage logs its wall time in `build/stages.txt`.
+
+The single steps are also at hand:
+
+    build/venv/bin/python -m naplait.cli generate npl_xor2_1
+    build/venv/bin/python -m naplait.cli extract npl_xor2_1
+    signoff run signoff/naplait.toml --only drawn
+
+## Layout of the repository
+
+| Folder | Holds |
+| --- | --- |
+| naplait/ | the package: rule table, template, layout engine, cells, views, ngspice runner, characterisation |
+| sizing/ | one TOML file per cell |
+| lef/, lib/, spice/, verilog/ | the generated views, committed and held to fresh builds by sign-off |
+| benches/ | ngspice decks for sign-off's spec rows |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (patches) |
+| doc/ | design notes |
+
+GDS, extraction output and simulation results stay under `build/` and are never committed.

@@ -17,7 +17,7 @@ from naplait import cells, liberty, spice
 from naplait.circuit import ROOT, Circuit
 
 # Index grids, ns and pF. The bench point (50 ps, 10 fF) sits on both.
-SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6)
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.6)
 LOADS = (0.001, 0.0025, 0.005, 0.01, 0.025, 0.06)
 
 # Slew of the edges that measure pin capacitance, ns
@@ -272,6 +272,13 @@ def measure_arc_run(result: spice.Result, circuit: Circuit, corner: spice.Corner
     return figures, settled
 
 
+@dataclass
+class Measured:
+    deck: Path
+    figures: list[dict[str, EdgeFigures]] | None = None
+    leakage: list[tuple[str, float]] | None = None
+
+
 def read_leakage(result: spice.Result, circuit: Circuit) -> list[tuple[str, float]]:
     found = []
     for at, levels in enumerate(itertools.product((0, 1), repeat=len(circuit.inputs))):
@@ -300,7 +307,7 @@ class Job:
         return arc_deck(self.circuit, self.corner, self.netlist, self.arc, self.slew, self.stretch)
 
 
-def plan(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_dir: Path) -> list[Job]:
+def jobs_for(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_dir: Path) -> list[Job]:
     jobs = []
     for corner in corners:
         for name in names:
@@ -315,62 +322,64 @@ def plan(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_d
     return jobs
 
 
-def simulate(jobs: list[Job], workers: int | None = None) -> dict[int, tuple]:
+def simulate(jobs: list[Job], workers: int | None = None, report=print) -> dict[int, Measured]:
     """Run every deck; an arc deck whose edges outlast their window runs again with twice the time."""
-    outcome: dict[int, tuple] = {}
+    outcome: dict[int, Measured] = {}
     pending = list(range(len(jobs)))
     for attempt in range(WINDOW_TRIES):
+        if attempt:
+            report(f"characterise: {len(pending)} decks again with {jobs[pending[0]].stretch:g} times the settling time")
         results = spice.run_all([(jobs[at].folder, jobs[at].deck()) for at in pending], workers)
         again = []
         for at, result in zip(pending, results):
             job = jobs[at]
             if job.arc is None:
-                outcome[at] = (read_leakage(result, job.circuit),)
+                outcome[at] = Measured(result.deck, leakage=read_leakage(result, job.circuit))
                 continue
             figures, settled = measure_arc_run(result, job.circuit, job.corner, job.arc, job.slew, job.stretch)
-            outcome[at] = (figures, result.deck)
+            outcome[at] = Measured(result.deck, figures=figures)
             if not settled:
                 again.append(at)
         if not again:
             return outcome
-        for at in again:
-            jobs[at].stretch *= 2
+        if attempt < WINDOW_TRIES - 1:
+            for at in again:
+                jobs[at].stretch *= 2
         pending = again
     job = jobs[pending[0]]
     raise CharacterisationError(f"{job.circuit.name} {job.arc.related}->{job.arc.pin} when {job.arc.when} at {job.corner.name}: "
                                 f"the output does not settle in {job.stretch:g} times the usual window; see {job.folder}")
 
 
-def assemble(names: list[str], corner: spice.Corner, jobs: list[Job], outcome: dict[int, tuple],
+def assemble(names: list[str], corner: spice.Corner, jobs: list[Job], outcome: dict[int, Measured],
              areas: dict[str, float]) -> liberty.Library:
     library_cells = []
     for name in names:
         circuit = cells.circuit(name)
         mine = [(job, outcome[at]) for at, job in enumerate(jobs) if job.corner == corner and job.circuit.name == name]
-        leakage = next(found[0] for job, found in mine if job.arc is None)
+        leakage = next(measured.leakage for job, measured in mine if job.arc is None)
         capacitance = {pin: [] for pin in circuit.inputs}
         arcs = []
-        for plan_ in arc_plans(circuit):
-            runs = {job.slew: found for job, found in mine if job.arc == plan_}
+        for arc in arc_plans(circuit):
+            runs = {job.slew: measured for job, measured in mine if job.arc == arc}
             tables = {kind: [] for kind in (*liberty.TIMING_TABLES, *liberty.ENERGY_TABLES)}
             for slew in SLEWS:
-                figures, deck = runs[slew]
                 rows = {kind: [] for kind in tables}
-                for at, per_edge in enumerate(figures):
+                for at, per_edge in enumerate(runs[slew].figures):
                     for edge in ("rise", "fall"):
                         figure = per_edge[edge]
                         if figure.delay is None:
                             raise CharacterisationError(
-                                f"{name} {plan_.related}->{plan_.pin} when {plan_.when} at {corner.name}: the output never "
-                                f"makes its {edge} at slew {slew:g} ns, load {LOADS[at]:g} pF; see {deck}")
+                                f"{name} {arc.related}->{arc.pin} when {arc.when} at {corner.name}: the output never "
+                                f"makes its {edge} at slew {slew:g} ns, load {LOADS[at]:g} pF; see {runs[slew].deck}")
                         rows[f"cell_{edge}"].append(figure.delay)
                         rows[f"{edge}_transition"].append(figure.slew)
                         rows[f"{edge}_power"].append(figure.energy)
                     if at == 0 and math.isclose(slew, CAPACITANCE_SLEW):
-                        capacitance[plan_.related] += [abs(per_edge[edge].input_charge) / corner.vdd * 1e12 for edge in ("rise", "fall")]
+                        capacitance[arc.related] += [abs(per_edge[edge].input_charge) / corner.vdd * 1e12 for edge in ("rise", "fall")]
                 for kind in tables:
                     tables[kind].append(rows[kind])
-            arcs.append(liberty.Arc(plan_.pin, plan_.related, plan_.when, plan_.sense,
+            arcs.append(liberty.Arc(arc.pin, arc.related, arc.when, arc.sense,
                                     {kind: tables[kind] for kind in liberty.TIMING_TABLES},
                                     {kind: tables[kind] for kind in liberty.ENERGY_TABLES}))
         missing = [pin for pin, values in capacitance.items() if not values]
@@ -405,8 +414,8 @@ def characterise_library(names: list[str], netlist_dir: Path, out_dir: Path, are
     sim_dir = Path(sim_dir) if sim_dir else ROOT / "build" / "sim" / "characterise"
 
     began = time.monotonic()
-    jobs = plan(names, netlist_dir, corners, sim_dir)
-    outcome = simulate(jobs, workers)
+    jobs = jobs_for(names, netlist_dir, corners, sim_dir)
+    outcome = simulate(jobs, workers, report)
     report(f"characterise: {len(jobs)} decks at {len(corners)} corners on {workers or spice.jobs()} workers "
            f"in {time.monotonic() - began:.1f} s")
 

@@ -372,18 +372,35 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     return canvas
 
 
-VIA_PAD = (290, 210)    # Via1 with V1.c1 endcaps one way and V1.c the other, in nm
+VIA_PAD = (290, 210)    # Via1 landing: V1.c1 endcaps one way and V1.c the other, in nm
+M1_SPACE = 180
+
+
+def _clear(box, shapes) -> bool:
+    for shape in shapes:
+        dx = max(shape.x0 - box[2], box[0] - shape.x1, 0)
+        dy = max(shape.y0 - box[3], box[1] - shape.y1, 0)
+        if dx * dx + dy * dy < M1_SPACE * M1_SPACE:
+            return False
+    return True
 
 
 def access(canvas: Canvas, net: str) -> list[tuple[int, int]]:
-    """Track crossings where a Via1 landing lies wholly inside one Metal1 shape of the net."""
+    """Track crossings where a router can drop a Via1 onto the pin.
+
+    The crossing must lie on the pin's Metal1, and the landing that the router draws around the via
+    (either way round) must keep M1.b from every other net's Metal1.
+    """
     shapes = canvas.net_shapes(net)
+    others = [s for s in canvas.on(tp.METAL1) if s.net != net]
     found = []
     for x_um, y_um in tp.access_points(canvas.width / 1000):
         x, y = nm(x_um), nm(y_um)
+        if not any(s.contains(x, y, x, y) for s in shapes):
+            continue
         for long, short in (VIA_PAD, VIA_PAD[::-1]):
             box = (x - long // 2, y - short // 2, x + long // 2, y + short // 2)
-            if any(s.contains(*box) for s in shapes):
+            if _clear(box, others):
                 found.append((x, y))
                 break
     return found

@@ -38,8 +38,9 @@ def parse_function(text: str):
 
     def take():
         nonlocal position
+        token = peek()
         position += 1
-        return tokens[position - 1]
+        return token
 
     def expression():
         tree = conjunction()

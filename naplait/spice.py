@@ -58,6 +58,9 @@ def corner(name: str) -> Corner:
 def jobs() -> int:
     given = os.environ.get("NAPLAIT_JOBS")
     if given is None:
+        # The cores this process may use, so that a run pinned by taskset starts no more workers than it has
+        if hasattr(os, "sched_getaffinity"):
+            return len(os.sched_getaffinity(0))
         return os.cpu_count() or 1
     if not given.isdigit() or int(given) < 1:
         raise ValueError(f"NAPLAIT_JOBS={given!r} is not a positive whole number")

@@ -63,7 +63,7 @@ def module(circuit: Circuit, library: liberty.Group) -> str:
     return "\n".join(lines)
 
 
-def write_verilog(names: list[str], lib: Path, out_dir: Path) -> list[Path]:
+def write_models(names: list[str], lib: Path, out_dir: Path) -> list[Path]:
     library = liberty.read_library(lib)
     written = []
     for name in names:
@@ -81,7 +81,7 @@ def main(argv: list[str] | None = None) -> int:
     options = parser.parse_args(argv)
     began = time.monotonic()
     try:
-        written = write_verilog(options.cells, options.lib, options.out)
+        written = write_models(options.cells, options.lib, options.out)
     except (VerilogError, liberty.LibertyError, cells.UnknownCell) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

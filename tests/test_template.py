@@ -77,19 +77,27 @@ def test_every_signal_pin_has_two_access_points(name):
         assert len(points) >= 2, f"{name} pin {pin}: {points}"
 
 
-def _pin_canvas(x0_um, x1_um):
+def _pin_canvas(x0_um, x1_um, neighbour_x_um=None):
     canvas = Canvas("probe", nm(1.92))
-    canvas.add(template.METAL1, nm(x0_um), nm(1.575), nm(x1_um), nm(1.785), "A")
+    canvas.add(template.METAL1, nm(x0_um), nm(1.60), nm(x1_um), nm(1.76), "A")
+    if neighbour_x_um is not None:
+        canvas.add(template.METAL1, nm(neighbour_x_um), nm(1.40), nm(neighbour_x_um + 0.16), nm(1.96), "B")
     return canvas
 
 
-def test_access_needs_the_whole_via_landing():
-    assert len(layout.access(_pin_canvas(0.335, 1.105), "A")) == 2
-    assert len(layout.access(_pin_canvas(0.340, 1.105), "A")) == 1
+def test_access_needs_the_crossing_on_the_pin():
+    assert len(layout.access(_pin_canvas(0.40, 1.00), "A")) == 2
+    assert len(layout.access(_pin_canvas(0.485, 1.00), "A")) == 1
+
+
+def test_access_needs_a_clear_landing():
+    # a landing at x = 0.96 reaches 1.105 one way and 1.065 the other, so M1.b ends at 1.245
+    assert len(layout.access(_pin_canvas(0.40, 1.00, neighbour_x_um=1.245), "A")) == 2
+    assert len(layout.access(_pin_canvas(0.40, 1.00, neighbour_x_um=1.240), "A")) == 1
 
 
 def test_a_pin_with_one_access_point_is_refused():
-    canvas = _pin_canvas(0.340, 1.105)
+    canvas = _pin_canvas(0.485, 1.00)
     circuit = replace(cells.circuit("npl_xor2_1"), inputs=["A"], outputs=[])
     with pytest.raises(PlanError, match="pin A has 1 access points"):
         layout.label_pins(canvas, circuit, canvas.width)

@@ -198,9 +198,13 @@ class Geometry:
     def device_span(self, device: Device) -> tuple[int, int]:
         w = nm(self.sizes[device.group].w)
         if device.is_pmos:
-            bottom = nm(self.t.p_bottom) + nm(self.plan.p_offset)
+            bottom = nm(self.t.p_bottom) + nm(self.plan.device_offsets.get(device.name, self.plan.p_offset))
+            if bottom + w > nm(self.t.p_top):
+                raise PlanError(f"{device.name}: width {w / 1000} um does not fit above {bottom / 1000} um")
             return bottom, bottom + w
-        top = nm(self.t.n_top) - nm(self.plan.n_offset)
+        top = nm(self.t.n_top) - nm(self.plan.device_offsets.get(device.name, self.plan.n_offset))
+        if top - w < nm(self.t.n_bottom):
+            raise PlanError(f"{device.name}: width {w / 1000} um does not fit below {top / 1000} um")
         return top - w, top
 
 
@@ -241,6 +245,7 @@ class Wiring:
     wires: list[Wire] = field(default_factory=list)
     vias: list[Via] = field(default_factory=list)
     metal2: list[Wire] = field(default_factory=list)
+    shapes: list[tuple] = field(default_factory=list)    # (layer, x0, y0, x1, y1, net) in nm
 
 
 @dataclass
@@ -254,6 +259,7 @@ class Plan:
     contact_limits: dict[tuple[str, int], tuple[float, float]] = field(default_factory=dict)
     p_offset: float = 0.0              # PMOS rows start this far above the device region's bottom
     n_offset: float = 0.0              # NMOS rows end this far below the device region's top
+    device_offsets: dict[str, float] = field(default_factory=dict)   # per device, in place of the above
 
 
 def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Template | None = None) -> Canvas:
@@ -364,6 +370,8 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
                     raise PlanError(f"wire of {wire.net} bends between {(xa, ya)} and {(xb, yb)}")
                 canvas.add(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half,
                            wire.net)
+    for layer, x0, y0, x1, y1, net in wiring.shapes:
+        canvas.add(layer, x0, y0, x1, y1, net)
     via = nm(r["V1.a"])
     for v in wiring.vias:
         canvas.add(tp.VIA1, v.x - via // 2, v.y - via // 2, v.x + via // 2, v.y + via // 2, v.net)
@@ -374,13 +382,15 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
 
 VIA_PAD = (290, 210)    # Via1 landing: V1.c1 endcaps one way and V1.c the other, in nm
 M1_SPACE = 180
+M2_PAD = (290, 290)     # the router's Metal2 over the via, whichever way it leaves
+M2_SPACE = 210
 
 
-def _clear(box, shapes) -> bool:
+def _clear(box, shapes, space) -> bool:
     for shape in shapes:
         dx = max(shape.x0 - box[2], box[0] - shape.x1, 0)
         dy = max(shape.y0 - box[3], box[1] - shape.y1, 0)
-        if dx * dx + dy * dy < M1_SPACE * M1_SPACE:
+        if dx * dx + dy * dy < space * space:
             return False
     return True
 
@@ -389,18 +399,23 @@ def access(canvas: Canvas, net: str) -> list[tuple[int, int]]:
     """Track crossings where a router can drop a Via1 onto the pin.
 
     The crossing must lie on the pin's Metal1, and the landing that the router draws around the via
-    (either way round) must keep M1.b from every other net's Metal1.
+    (either way round) must keep M1.b from every other net's Metal1. The router's Metal2 over the via
+    must keep clear of the cell's own Metal2, which the LEF declares as an obstruction.
     """
     shapes = canvas.net_shapes(net)
     others = [s for s in canvas.on(tp.METAL1) if s.net != net]
+    metal2 = canvas.on(tp.METAL2)
     found = []
     for x_um, y_um in tp.access_points(canvas.width / 1000):
         x, y = nm(x_um), nm(y_um)
         if not any(s.contains(x, y, x, y) for s in shapes):
             continue
+        upper = (x - M2_PAD[0] // 2, y - M2_PAD[1] // 2, x + M2_PAD[0] // 2, y + M2_PAD[1] // 2)
+        if not _clear(upper, metal2, M2_SPACE):
+            continue
         for long, short in (VIA_PAD, VIA_PAD[::-1]):
             box = (x - long // 2, y - short // 2, x + long // 2, y + short // 2)
-            if _clear(box, others):
+            if _clear(box, others, M1_SPACE):
                 found.append((x, y))
                 break
     return found

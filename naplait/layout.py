@@ -288,13 +288,17 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
 
     # diffusion
     end_span = nm(r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"])
+    extension_sd = nm(r["Act.c"])
     for row in ("p", "n"):
         order = g.rows[row][0]
         for column, device in enumerate(order):
             y0, y1 = g.device_span(device)
             left_gap, right_gap = g.gaps[(row, column)], g.gaps[(row, column + 1)]
-            x0 = g.left[column] - end_span if left_gap.kind != "shared" else (g.right(column - 1) + g.left[column]) // 2
-            x1 = g.right(column) + end_span if right_gap.kind != "shared" else (g.right(column) + g.left[column + 1]) // 2
+            # shared diffusion reaches Act.c past the gate, so a wider neighbour keeps its extension
+            x0 = g.left[column] - end_span if left_gap.kind != "shared" else \
+                min((g.right(column - 1) + g.left[column]) // 2, g.left[column] - extension_sd)
+            x1 = g.right(column) + end_span if right_gap.kind != "shared" else \
+                max((g.right(column) + g.left[column + 1]) // 2, g.right(column) + extension_sd)
             canvas.add(tp.ACTIV, snap(x0 / 1000), y0, snap(x1 / 1000), y1, None)
 
     # gates

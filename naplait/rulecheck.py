@@ -158,6 +158,10 @@ def act_b(s: Sketch, d: Dims, v: int) -> None:
     s.box(PSD, -PAD, -PAD, 2 * TIE + v + PAD, TIE + PAD)
 
 
+def act_c(s: Sketch, d: Dims, v: int) -> None:
+    nmos(s, d.nm("Gat.a"), left=v)
+
+
 def gat_a(s: Sketch, d: Dims, v: int) -> None:
     s.box(GATPOLY, 0, 0, v, LINE)
 
@@ -342,6 +346,7 @@ PROBES: dict[str, Probe] = {
     "NW.f": Probe(nw_f),
     "Act.a": Probe(act_a),
     "Act.b": Probe(act_b),
+    "Act.c": Probe(act_c),
     "Gat.a": Probe(gat_a),
     "Gat.b": Probe(gat_b),
     "Gat.c": Probe(gat_c),

@@ -47,6 +47,7 @@ TABLE = [
     Rule("NW.f", NWELL, "NWell space to a substrate tie in P+Activ"),
     Rule("Act.a", ACTIV, "Activ width"),
     Rule("Act.b", ACTIV, "Activ space or notch"),
+    Rule("Act.c", ACTIV, "Activ drain/source extension"),
     Rule("Gat.a", GATPOLY, "GatPoly width"),
     Rule("Gat.b", GATPOLY, "GatPoly space or notch"),
     Rule("Gat.c", GATPOLY, "GatPoly extension over Activ (endcap)"),

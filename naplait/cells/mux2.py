@@ -1,4 +1,4 @@
-"""npl_mux2_1: static MUX2, select inverter, AOI22 and output inverter."""
+"""npl_mux2_1: static MUX2 of three NAND2 gates and a select inverter, X = S ? A1 : A0."""
 
 from naplait.circuit import NMOS, PMOS, Circuit, Device
 
@@ -11,83 +11,95 @@ def circuit() -> Circuit:
         inputs=["A0", "A1", "S"],
         outputs=["X"],
         function={"X": "((A0&!S)|(A1&S))"},
-        internal=["sb", "xb", "m", "n0", "n1"],
+        internal=["sb", "u", "v", "s1", "s2", "s3"],
         devices=[
             # select inverter
-            Device("MP1", PMOS, "sb", "S", "VDD", "sel_p"),
-            Device("MN1", NMOS, "sb", "S", "VSS", "sel_n"),
+            Device("MPi", PMOS, "sb", "S", "VDD", "sel_p"),
+            Device("MNi", NMOS, "sb", "S", "VSS", "sel_n"),
 
-            # AOI22: xb = !(A0&sb | A1&S)
-            Device("MP2", PMOS, "m", "A0", "VDD", "aoi_p"),
-            Device("MP3", PMOS, "m", "sb", "VDD", "aoi_p"),
-            Device("MP4", PMOS, "xb", "S", "m", "aoi_p"),
-            Device("MP5", PMOS, "xb", "A1", "m", "aoi_p"),
-            Device("MN2", NMOS, "xb", "A0", "n0", "aoi_n"),
-            Device("MN3", NMOS, "n0", "sb", "VSS", "aoi_n"),
-            Device("MN4", NMOS, "xb", "A1", "n1", "aoi_n"),
-            Device("MN5", NMOS, "n1", "S", "VSS", "aoi_n"),
+            # u = !(A0 & sb)
+            Device("MPsb", PMOS, "u", "sb", "VDD", "nand_p"),
+            Device("MPa0", PMOS, "u", "A0", "VDD", "nand_p"),
+            Device("MNa0", NMOS, "u", "A0", "s1", "nand_n"),
+            Device("MNsb", NMOS, "s1", "sb", "VSS", "nand_n"),
 
-            # output inverter
-            Device("MP6", PMOS, "X", "xb", "VDD", "out_p"),
-            Device("MN6", NMOS, "X", "xb", "VSS", "out_n"),
+            # v = !(A1 & S)
+            Device("MPa1", PMOS, "v", "A1", "VDD", "nand_p"),
+            Device("MPs", PMOS, "v", "S", "VDD", "nand_p"),
+            Device("MNa1", NMOS, "v", "A1", "s2", "nand_n"),
+            Device("MNs", NMOS, "s2", "S", "VSS", "nand_n"),
+
+            # X = !(u & v)
+            Device("MPu", PMOS, "X", "u", "VDD", "out_p"),
+            Device("MPv", PMOS, "X", "v", "VDD", "out_p"),
+            Device("MNu", NMOS, "X", "u", "s3", "out_n"),
+            Device("MNv", NMOS, "s3", "v", "VSS", "out_n"),
         ],
     )
 
 
 def plan():
+    from naplait import template as tp
     from naplait.layout import Pad, Plan, PolyStrap, Wire, Wiring
 
     def wiring(g):
         low, high = g.ytrack(4), g.ytrack(5)
-        strap_y = round((g.t.edges.tie_low.y1 + g.r["Gat.d"]) * 1000)
+        r = g.r
         w = Wiring()
 
-        # S: poly strap under the NMOS row joins the inverter and the AOI22 gate
-        w.straps.append(PolyStrap(0, 4, strap_y))
-        w.pads.append(Pad(0, g.track(1), low, vertical=True))
-        w.wires.append(Wire("S", [(g.track(1), low - 40), (g.track(1), high + 40)], 210))
+        # S: both gates on one poly strap over the PMOS row, pin on the NAND2 side
+        strap_y = round((g.t.edges.tie_high.y0 - r["Gat.d"] - r["Gat.a"]) * 1000)
+        w.straps.append(PolyStrap(0, 5, strap_y))
+        s_pin = g.track(8)
+        w.pads.append(Pad(5, s_pin, low, vertical=True))
+        w.wires.append(Wire("S", [(s_pin, 1260 - 80), (s_pin, low)]))
 
-        # sb: inverter drains to the AOI22 gate on the upper middle track
-        sb = g.gap("n", 1, 0)
+        # sb: inverter drains to the NAND2 gate along the lower middle track
+        sb = g.gap("n", 0)
+        sb_pad = g.col(1) - 110
         w.wires.append(Wire("sb", [(sb, 1300), (sb, 2500)]))
-        sb_pad = g.col(1) - 50
-        w.wires.append(Wire("sb", [(sb, high), (sb_pad, high)]))
-        w.pads.append(Pad(1, sb_pad, high, vertical=True))
+        w.wires.append(Wire("sb", [(sb, low), (sb_pad, low)]))
+        w.pads.append(Pad(1, sb_pad, low, vertical=True))
 
-        # A0 and A1 bars on the lower middle track
-        a0 = g.gap("n", 3) - 340
-        w.pads.append(Pad(2, a0, low, vertical=True))
-        w.wires.append(Wire("A0", [(g.track(3) - 40, low), (a0 - 25, low)], 210))
-        a1 = g.gap("n", 3) + 340
-        w.pads.append(Pad(3, a1, low, vertical=True))
-        w.wires.append(Wire("A1", [(a1 + 25, low), (g.track(7) + 40, low)], 210))
+        # A0: pad beside its gate, bar down over the private node s1
+        a0 = g.track(3)
+        w.pads.append(Pad(2, g.col(2) - 110, low, vertical=True))
+        w.wires.append(Wire("A0", [(a0, 1260 - 80), (a0, low), (g.col(2) - 110, low)]))
 
-        # xb: AOI22 output to the output inverter on the upper middle track
-        xb_pad = g.gap("p", 6) - 340
-        w.wires.append(Wire("xb", [(g.gap("n", 3), 1300), (g.gap("n", 3), high), (xb_pad, high)]))
-        w.wires.append(Wire("xb", [(g.gap("p", 4), high), (g.gap("p", 4), 2500)]))
-        w.pads.append(Pad(5, xb_pad, high, vertical=True))
+        # u: drains joined along the upper track; the gate contact sits left of X's strap and reaches
+        # its column by a poly strip under that strap
+        u_n, u_p = g.gap("n", 3, 0), g.gap("p", 2)
+        w.wires.append(Wire("u", [(u_p, 2500), (u_p, high), (u_n, high), (u_n, 1300)]))
+        u_contact = u_n + 145
+        w.pads.append(Pad(3, u_contact, low, vertical=True))
+        w.wires.append(Wire("u", [(u_n, low), (u_contact, low)]))
 
-        # m: under the VDD contact, then over the xb contact
-        w.wires.append(Wire("m", [(g.gap("p", 1, 1), 2490), (g.gap("p", 3), 2490)]))
-        w.wires.append(Wire("m", [(g.gap("p", 3), 3000), (g.gap("p", 3), 3260), (g.gap("p", 5, 0), 3260),
-                                  (g.gap("p", 5, 0), 3000)]))
+        # X: NAND3 drains joined along the upper track
+        x_n, x_p = g.gap("n", 3, 1), g.gap("p", 4)
+        w.wires.append(Wire("X", [(x_n, 1300), (x_n, high), (x_p, high), (x_p, 2500)]))
 
-        # X: output strap, widened over the NMOS row for two access points
-        x = g.gap("n", 6)
-        w.wires.append(Wire("X", [(x, 1300), (x, 2500)]))
-        w.wires.append(Wire("X", [(x - 60, 800), (x - 60, 1300)], 280))
+        # v: drains joined along the upper track, down to the gate contact
+        v_p, v_n = g.gap("p", 6), g.gap("n", 7)
+        v_pad = x_p + 340
+        w.pads.append(Pad(4, v_pad, low, vertical=True))
+        w.wires.append(Wire("v", [(v_n, 1300), (v_n, high), (v_pad, high), (v_pad, low)]))
+        w.wires.append(Wire("v", [(v_p, 2500), (v_p, high)]))
+
+        # A1: pad beside its gate, bar down over the private node s2
+        a1 = g.track(9)
+        w.pads.append(Pad(6, a1, low, vertical=True))
+        w.wires.append(Wire("A1", [(a1, 1260 - 115), (a1, low)]))
         return w
 
     return Plan(
-        p_row="VDD MP1 sb | m MP3 VDD MP2 m MP5 xb MP4 m | VDD MP6 X",
-        n_row="VSS MN1 sb | VSS MN3 n0 MN2 xb MN4 n1 MN5 VSS MN6 X",
+        p_row="sb MPi VDD MPsb u MPa0 VDD MPu X MPv VDD MPs v MPa1 VDD",
+        n_row="sb MNi VSS MNsb s1 MNa0 u | X MNu s3 MNv VSS MNs s2 MNa1 v",
         wiring=wiring,
-        shift=0.08,
-        p_offset=0.26,
+        shift=0.12,
+        sites=11,
+        gap_min={3: 0.91, 5: 0.53, 6: 0.44},
         contact_limits={
-            ("p", 0): (2.475, 9.0), ("p", 1): (2.46, 9.0), ("p", 2): (2.80, 9.0), ("p", 3): (2.46, 9.0),
-            ("p", 4): (2.46, 2.95), ("p", 5): (2.46, 9.0), ("p", 6): (2.46, 9.0),
-            ("n", 0): (0.0, 1.305), ("n", 1): (0.0, 1.345), ("n", 5): (0.0, 1.345),
+            ("p", 3): (2.41, 9.0), ("p", 5): (2.41, 9.0), ("p", 7): (2.41, 9.0),
+            ("n", 5): (0.0, 0.925),
         },
     )

@@ -380,14 +380,18 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     for v in wiring.vias:
         canvas.add(tp.VIA1, v.x - via // 2, v.y - via // 2, v.x + via // 2, v.y + via // 2, v.net)
 
-    label_pins(canvas, circuit, g.width)
+    label_pins(canvas, circuit, g.width, r)
     return canvas
 
 
-VIA_PAD = (290, 210)    # Via1 landing: V1.c1 endcaps one way and V1.c the other, in nm
-M1_SPACE = 180
-M2_PAD = (290, 290)     # the router's Metal2 over the via, whichever way it leaves
-M2_SPACE = 210
+def landings(rules) -> tuple[tuple[int, int], tuple[int, int], int, int]:
+    """Router's Via1 landing on Metal1 (endcaps one way), its Metal2 pad, and the two spacings, in nm.
+
+    The deck has no Mn.c1, so the Metal2 pad takes V1.c1's endcap on every side."""
+    cut = nm(rules["V1.a"])
+    metal1 = (cut + 2 * nm(rules["V1.c1"]), cut + 2 * nm(rules["V1.c"]))
+    metal2 = (cut + 2 * nm(rules["V1.c1"]),) * 2
+    return metal1, metal2, nm(rules["M1.b"]), nm(rules["Mn.b"])
 
 
 def _clear(box, shapes, space) -> bool:
@@ -399,13 +403,14 @@ def _clear(box, shapes, space) -> bool:
     return True
 
 
-def access(canvas: Canvas, net: str) -> list[tuple[int, int]]:
+def access(canvas: Canvas, net: str, rules=None) -> list[tuple[int, int]]:
     """Track crossings where a router can drop a Via1 onto the pin.
 
     The crossing must lie on the pin's Metal1, and the landing that the router draws around the via
     (either way round) must keep M1.b from every other net's Metal1. The router's Metal2 over the via
     must keep clear of the cell's own Metal2, which the LEF declares as an obstruction.
     """
+    via_pad, m2_pad, m1_space, m2_space = landings(rules or tp.load().rules)
     shapes = canvas.net_shapes(net)
     others = [s for s in canvas.on(tp.METAL1) if s.net != net]
     metal2 = canvas.on(tp.METAL2)
@@ -414,20 +419,20 @@ def access(canvas: Canvas, net: str) -> list[tuple[int, int]]:
         x, y = nm(x_um), nm(y_um)
         if not any(s.contains(x, y, x, y) for s in shapes):
             continue
-        upper = (x - M2_PAD[0] // 2, y - M2_PAD[1] // 2, x + M2_PAD[0] // 2, y + M2_PAD[1] // 2)
-        if not _clear(upper, metal2, M2_SPACE):
+        upper = (x - m2_pad[0] // 2, y - m2_pad[1] // 2, x + m2_pad[0] // 2, y + m2_pad[1] // 2)
+        if not _clear(upper, metal2, m2_space):
             continue
-        for long, short in (VIA_PAD, VIA_PAD[::-1]):
+        for long, short in (via_pad, via_pad[::-1]):
             box = (x - long // 2, y - short // 2, x + long // 2, y + short // 2)
-            if _clear(box, others, M1_SPACE):
+            if _clear(box, others, m1_space):
                 found.append((x, y))
                 break
     return found
 
 
-def label_pins(canvas: Canvas, circuit: Circuit, width: int) -> None:
+def label_pins(canvas: Canvas, circuit: Circuit, width: int, rules=None) -> None:
     for net in [*circuit.inputs, *circuit.outputs]:
-        points = access(canvas, net)
+        points = access(canvas, net, rules)
         if len(points) < 2:
             raise PlanError(f"{circuit.name}: pin {net} has {len(points)} access points, needs two")
         for shape in canvas.net_shapes(net):

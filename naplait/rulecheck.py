@@ -294,6 +294,13 @@ def v1_b(s: Sketch, d: Dims, v: int) -> None:
     s.box(METAL2, -PAD, -PAD, 2 * side + v + PAD, side + PAD)
 
 
+def v1_c(s: Sketch, d: Dims, v: int) -> None:
+    side = d.nm("V1.a")
+    s.box(VIA1, 0, 0, side, side)
+    s.box(METAL1, -v, -5 * PAD, side + 5 * PAD, side + 5 * PAD)
+    s.box(METAL2, -PAD, -PAD, side + PAD, side + 2 * PAD)
+
+
 def v1_c1(s: Sketch, d: Dims, v: int) -> None:
     # Both sides stay under the endcap value so that the one short end decides
     side = d.nm("V1.a")
@@ -335,6 +342,7 @@ def area_sides(d: Dims, area: int, least: int) -> tuple[int, int]:
 class Probe:
     draw: Callable[[Sketch, Dims, int], None]
     category: str | None = None     # the deck's name for it, when that differs from the rule's
+    also: tuple[str, ...] = ()      # rules whose deck code repeats this one's test, and so must flag it too
     area: bool = False              # drawn as one box, shortened by a grid step past the value
 
 
@@ -367,6 +375,8 @@ PROBES: dict[str, Probe] = {
     "M1.d": Probe(m1_d, area=True),
     "V1.a": Probe(v1_a),
     "V1.b": Probe(v1_b),
+    # the deck's V1.c1 code also flags any enclosure under V1.c
+    "V1.c": Probe(v1_c, also=("V1.c1",)),
     "V1.c1": Probe(v1_c1),
     "Mn.a": Probe(mn_a, category="M2.a"),
     "Mn.b": Probe(mn_b, category="M2.b"),
@@ -385,7 +395,8 @@ class Structure:
     at: Sketch | None
     past: Sketch | None
     missing: str = ""
-    home: tuple[int, int, int, int] = (0, 0, 0, 0)   # nm extent of the at-value region, the past one to its right
+    home: tuple[int, int, int, int] = (0, 0, 0, 0)
+    also: tuple[str, ...] = ()   # nm extent of the at-value region, the past one to its right
 
     def region(self, past: bool) -> tuple[int, int, int, int]:
         x0, y0, x1, y1 = self.home
@@ -419,7 +430,7 @@ def structures(rules: Rules, table: list[Rule] = TABLE) -> list[Structure]:
             if x0 - home[0] < CLEARANCE or home[2] - x1 < CLEARANCE or y0 - home[1] < CLEARANCE or home[3] - y1 < CLEARANCE:
                 raise RuleError(f"rule {rule.name}: the test structure does not fit its {PITCH / 1000:g} um region")
         found.append(Structure(rule, probe.category or rule.name, rules[rule.name],
-                               "um2" if probe.area else "um", at, past, home=home))
+                               "um2" if probe.area else "um", at, past, home=home, also=probe.also))
     return found
 
 
@@ -603,9 +614,12 @@ def judge(found: list[Structure], report: Report) -> tuple[list[Verdict], list[M
             verdict.problems.append(f"the at-value structure is flagged under {', '.join(sorted(set(verdict.at)))}")
         if item.category not in verdict.past:
             verdict.problems.append(f"the past-value structure is not flagged under {item.category}")
-        others = sorted(set(verdict.past) - {item.category})
+        others = sorted(set(verdict.past) - {item.category} - set(item.also))
         if others:
             verdict.problems.append(f"the past-value structure is also flagged under {', '.join(others)}")
+        unflagged = sorted(set(item.also) - set(verdict.past))
+        if unflagged:
+            verdict.problems.append(f"the past-value structure is not flagged under {', '.join(unflagged)} as well")
     return verdicts, strays
 
 

@@ -68,6 +68,7 @@ TABLE = [
     Rule("M1.d", METAL1, "Metal1 area"),
     Rule("V1.a", VIA1, "Via1 width"),
     Rule("V1.b", VIA1, "Via1 space"),
+    Rule("V1.c", VIA1, "Metal1 enclosure of Via1"),
     Rule("V1.c1", VIA1, "Metal1 endcap enclosure of Via1"),
     Rule("Mn.a", METALN, "Metal2 width"),
     Rule("Mn.b", METALN, "Metal2 space or notch"),

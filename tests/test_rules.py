@@ -217,3 +217,28 @@ def test_loosened_metal1_space_fails(capsys, tmp_path):
     assert code == 1
     assert "FAIL: the at-value structure is flagged under M1.b" in lines["M1.b"]
     assert [name for name, line in lines.items() if not line.endswith("  pass")] == ["M1.b"]
+
+
+# Rules whose deck code repeats another's test
+
+def _overlap_report(found, past_categories):
+    verdict_home = found[0].region(True)
+    x = (verdict_home[0] + verdict_home[2]) / 2000
+    y = (verdict_home[1] + verdict_home[3]) / 2000
+    markers = [rulecheck.Marker(name, rulecheck.TOPCELL, (x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+               for name in past_categories]
+    return rulecheck.Report(rulecheck.TOPCELL, {"V1.c", "V1.c1", "M1.b"}, markers)
+
+
+@pytest.mark.parametrize("flags, passes", [
+    (("V1.c", "V1.c1"), True),
+    (("V1.c1", "V1.c"), True),
+    (("V1.c",), False),
+    (("V1.c1",), False),
+    (("V1.c", "V1.c1", "M1.b"), False),
+])
+def test_enclosure_under_v1c_must_be_flagged_by_both_rules(flags, passes):
+    found = structures(load(CASES / "deck_table.json"), [BY_NAME["V1.c"]])
+    verdicts, strays = judge(found, _overlap_report(found, flags))
+    assert verdicts[0].passed is passes, verdicts[0].problems
+    assert not strays

@@ -35,9 +35,9 @@ library:
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) generate $(MAKE) --no-print-directory extracted
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
-	$(NAPLAIT) publish $(CELLS)
+	$(NAPLAIT) publish --views lef,spice,lib $(CELLS)
 	$(TIMED) verilog $(MAKE) --no-print-directory models
-	$(NAPLAIT) publish $(CELLS)
+	$(NAPLAIT) publish --views verilog $(CELLS)
 
 pytest: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

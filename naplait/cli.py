@@ -58,11 +58,18 @@ def verilog(args) -> None:
     vlog.write_models(_names(args.cells), ROOT / TYPICAL_LIB, ROOT / "build" / "verilog")
 
 
+VIEW_SUFFIX = {"lef": ".lef", "spice": ".spice", "verilog": ".v", "lib": ".lib"}
+
+
 def publish(args) -> None:
     from naplait import generate as gen
     names = _names(args.cells)
-    changed = gen.publish(names, {"lef": ".lef", "spice": ".spice", "verilog": ".v"})
-    changed += gen.publish([f"naplait_{corner}" for corner in CORNERS], {"lib": ".lib"})
+    changed = []
+    for folder in args.views.split(","):
+        if folder not in VIEW_SUFFIX:
+            raise SystemExit(f"naplait: no view folder {folder}; choose from {', '.join(VIEW_SUFFIX)}")
+        files = [f"naplait_{corner}" for corner in CORNERS] if folder == "lib" else names
+        changed += gen.publish(files, {folder: VIEW_SUFFIX[folder]})
     for path in changed:
         print(f"updated {path.relative_to(ROOT)}")
 
@@ -80,6 +87,8 @@ def main(argv: list[str] | None = None) -> int:
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="*")
         command.set_defaults(function=function)
+        if name == "publish":
+            command.add_argument("--views", default="lef,spice,lib,verilog")
     args = parser.parse_args(argv)
     os.environ.setdefault("NAPLAIT_ROOT", str(ROOT))
     start = time.monotonic()

@@ -23,7 +23,7 @@ which is the order of the schematic's ``.subckt`` line and of the LEF.
    * - npl_mux2_1
      - X = S ? A1 : A0
      - A0 A1 S X VDD VSS
-     - select inverter, AOI22 and output inverter, static
+     - select inverter and three NAND2, static
      - built, first release
    * - npl_dff_tg_1
      - D flip-flop, rising edge
@@ -116,8 +116,8 @@ gates.
 npl_mux2_1
 ~~~~~~~~~~
 
-A select inverter makes sb from S, an AOI22 selects and inverts, and an
-output inverter restores the polarity and drives X:
+A select inverter makes sb from S. Two NAND2 gates pick the data input, and a
+third NAND2 combines them and drives X:
 
 .. list-table::
    :header-rows: 1
@@ -129,15 +129,35 @@ output inverter restores the polarity and drives X:
    * - select inverter
      - 2
      - sb = !S
-   * - AOI22
-     - 8
-     - xb = !(A0 & sb | A1 & S)
-   * - output inverter
-     - 2
-     - X = !xb
+   * - NAND2
+     - 4
+     - u = !(A0 & sb)
+   * - NAND2
+     - 4
+     - v = !(A1 & S)
+   * - NAND2
+     - 4
+     - X = !(u & v)
 
-The cell has 12 transistors. A0 and A1 each drive two gates and S drives
-four. The output inverter keeps X's load off the AOI22.
+The cell has 14 transistors and is 11 sites (5.28 um) wide. A0 and A1 each
+drive two gates and S drives four. X rises through one PMOS and falls
+through two NMOS in series, and each data arc passes two NAND2 stages.
+
+We tried the kit's form first: a select inverter, an AOI22 and an output
+inverter, 12 transistors in 10 sites. Its data arcs pass an AOI22, whose
+output rises through two PMOS in series, and the inverter. At the slow
+corner our own layout of that form, at the widest devices that it allowed
+(PMOS 0.98 um, NMOS 0.73 and 0.96 um), gave 204 ps after extraction in
+``signoff sim`` on ``benches/mux2.sp``. The kit's sg13g2_mux2_1 gives 220 ps
+on the same bench (``benches/cases/kit_cells.sh``, on the kit's schematic). The NAND2 form gives 157 ps extracted. It needs two more
+transistors, and with three input pins that each need two router access
+points it takes an eleventh site, so npl_mux2_1 misses its area goal of
+18.144 um2 by one site (see ``signoff/pending``).
+
+The inner NAND2 gates share one sizing group (PMOS 0.98 um, NMOS 0.96 um),
+and the output NAND2 has PMOS of 1.00 um and NMOS of 0.96 um. S joins its two
+gates by a poly strap above the PMOS row, so the PMOS under that strap can be
+at most 1.01 um wide.
 
 Flip-flops
 ----------

@@ -182,8 +182,9 @@ together with those parts.
        534/686 ps at 100 fF, so the driver adds 38/52 ps at 10 fF and
        179/259 ps at 100 fF. The driver delivers 15 fC at 10 fF and
        121 to 123 fC at 100 fF (equal to 13 fF and 101 to 103 fF at 1.2 V). The
-       same driver into the seed schematic of npl_mux2_1 (``spice/``)
-       delivers 3.4 fC and takes 32.5/34.6 ps at both loads.
+       same driver into npl_mux2_1 (its schematic in ``spice/``, three NAND2
+       and a select inverter) delivers 4.8 fC and takes 34.9/36.9 ps at both
+       loads.
      - Already handled. The deck's run exists.
    * - 14
      - Two clocked-CMOS latches make pin Q of npl_dff_c2mos_1 a storage node

@@ -11,7 +11,7 @@ def circuit() -> Circuit:
         inputs=["A", "B"],
         outputs=["X"],
         function={"X": "(A^B)"},
-        internal=["n1", "p1", "p2", "s1"],
+        internal=["n1", "p1", "p2", "s1", "s2"],
         devices=[
             # NOR2 of the inputs
             Device("MP1", PMOS, "p1", "A", "VDD", "nor_p"),
@@ -19,61 +19,82 @@ def circuit() -> Circuit:
             Device("MN1", NMOS, "n1", "A", "VSS", "nor_n"),
             Device("MN2", NMOS, "n1", "B", "VSS", "nor_n"),
 
-            # AOI21 output stage
-            Device("MP3", PMOS, "p2", "A", "VDD", "aoi_p_in"),
-            Device("MP4", PMOS, "p2", "B", "VDD", "aoi_p_in"),
+            # AOI21 pull-up, the A and B devices in two fingers each
+            Device("MP3a", PMOS, "p2", "A", "VDD", "aoi_p_in"),
+            Device("MP3b", PMOS, "p2", "A", "VDD", "aoi_p_in"),
+            Device("MP4a", PMOS, "p2", "B", "VDD", "aoi_p_in"),
+            Device("MP4b", PMOS, "p2", "B", "VDD", "aoi_p_in"),
             Device("MP5", PMOS, "X", "n1", "p2", "aoi_p_n1"),
-            Device("MN3", NMOS, "X", "A", "s1", "aoi_n_in"),
-            Device("MN4", NMOS, "s1", "B", "VSS", "aoi_n_in"),
+
+            # AOI21 pull-down, two B-over-A stacks and the n1 device
+            Device("MN4a", NMOS, "X", "B", "s1", "aoi_n_out"),
+            Device("MN3a", NMOS, "s1", "A", "VSS", "aoi_n_in"),
+            Device("MN4b", NMOS, "X", "B", "s2", "aoi_n_out"),
+            Device("MN3b", NMOS, "s2", "A", "VSS", "aoi_n_in"),
             Device("MN5", NMOS, "X", "n1", "VSS", "aoi_n_n1"),
         ],
     )
 
 
 def plan():
-    from naplait.layout import Pad, Plan, PolyStrap, Wire, Wiring
+    from naplait.layout import Pad, Plan, PolyStrap, Via, Wire, Wiring
 
     def wiring(g):
-        low, high = g.ytrack(4), g.ytrack(5)
-        edges = g.t.edges
-        strap_y = round((edges.tie_low.y1 + g.r["Gat.d"]) * 1000)
+        r, edges = g.r, g.t.edges
+        um = lambda value: round(value * 1000)
+        cont, space = um(r["Cnt.a"]), um(r["M1.b"])
+        pitch = cont + space
+        low = g.ytrack(4)
+        strap_low = um(edges.tie_low.y1 + r["Gat.d"])
+        strap_high = um(edges.tie_high.y0 - r["Gat.d"] - r["Gat.a"])
         w = Wiring()
 
-        # A: poly strap under the NMOS row, pin on the first track
-        w.straps.append(PolyStrap(0, 3, strap_y))
-        w.pads.append(Pad(0, g.track(1), low, vertical=True))
-        w.wires.append(Wire("A", [(g.track(1), low - 40), (g.track(1), high + 40)], 210))
+        # n1: MP2 drain down to the NMOS row, over to the NOR NMOS drain, pad right of MP2
+        n1_p, n1_n = g.gap("p", 6, 0), g.gap("n", 5)
+        n1_pad = n1_p + pitch
+        w.pads.append(Pad(6, n1_pad, low, vertical=True))
+        w.wires.append(Wire("n1", [(n1_p, low), (n1_pad, low)]))
+        w.wires.append(Wire("n1", [(n1_p, 2500), (n1_p, 1260), (n1_n, 1260)]))
 
-        # B: both gates on one bar along the lower middle track
-        first = g.gap("n", 1) + 340
-        w.pads.append(Pad(1, first, low, vertical=True))
+        # B: the NOR gate and the two AOI fingers, joined along the lower middle track
+        b_pad = n1_p - pitch
+        w.pads.append(Pad(5, b_pad, low, vertical=True))
         w.pads.append(Pad(2, g.col(2), low, vertical=True))
-        w.wires.append(Wire("B", [(first - 80 + 105, low), (g.col(2) - 25, low)], 210))
+        w.wires.append(Wire("B", [(g.col(2), low), (b_pad, low)]))
+        w.straps.append(PolyStrap(1, 2, strap_high))
 
-        # n1: NOR output to the AOI21 gate along the upper middle track
-        n1_pad = g.gap("p", 5) - 340
-        w.pads.append(Pad(4, n1_pad, high, vertical=True))
-        w.wires.append(Wire("n1", [(g.gap("n", 1), 1100), (g.gap("n", 1), high), (n1_pad, high)]))
-        w.wires.append(Wire("n1", [(g.gap("p", 2, 0), high), (g.gap("p", 2, 0), 2500)]))
+        # A: the NOR gate joins the last finger over the PMOS row, the fingers join under the NMOS row
+        w.straps.append(PolyStrap(3, 4, strap_high))
+        w.straps.append(PolyStrap(0, 3, strap_low))
+        w.pads.append(Pad(0, g.col(0), low, vertical=True))
+        w.wires.append(Wire("A", [(g.track(1) - 40, low), (g.col(2) - cont // 2 - space - 80, low)]))
 
-        # X: NMOS drain up to the lower track, over to the PMOS drain
-        w.wires.append(Wire("X", [(g.gap("n", 4), 1100), (g.gap("n", 4), low), (g.gap("p", 5), low),
-                                  (g.gap("p", 5), 2500)]))
-        w.wires.append(Wire("X", [(g.gap("p", 5) - 70, 2565), (g.gap("p", 5) - 70, 2895)], 300))
+        # p2: over the n1 contacts, down through the p1 gap, then under the VDD contacts
+        p2_top, p2_low = 3260, 2490
+        drop = g.gap("p", 5)
+        w.wires.append(Wire("p2", [(g.gap("p", 6, 1), 2400), (g.gap("p", 6, 1), p2_top), (drop, p2_top),
+                                   (drop, p2_low), (g.gap("p", 1), p2_low)]))
 
-        # p2 under the VDD contact of the AOI21
-        w.wires.append(Wire("p2", [(g.gap("p", 2, 1), 2490), (g.gap("p", 4), 2490)]))
+        # X: strap at the right end, Metal2 jumper to the stacks' drain. Metal1 cannot get there past the
+        # n1 wiring and the VSS contacts, and a column order that lets it puts n1 across the whole cell.
+        x_right, x_stack = g.gap("p", 7), g.gap("n", 2)
+        jump = 620
+        w.wires.append(Wire("X", [(x_right, 1000), (x_right, 2500)]))
+        w.wires.append(Wire("X", [(x_right, jump - 40), (x_right, jump + 40)], 210))
+        w.wires.append(Wire("X", [(x_stack, jump - 40), (x_stack, 1000)], 210))
+        w.metal2.append(Wire("X", [(x_stack, jump), (x_right, jump)], 290))
+        w.vias += [Via("X", x_stack, jump), Via("X", x_right, jump)]
         return w
 
     return Plan(
-        p_row="VDD MP1 p1 MP2 n1 | p2 MP4 VDD MP3 p2 MP5 X",
-        n_row="VSS MN1 n1 MN2 VSS MN4 s1 MN3 X MN5 VSS",
+        p_row="VDD MP3b p2 MP4b VDD MP4a p2 MP3a VDD MP1 p1 MP2 n1 | p2 MP5 X",
+        n_row="VSS MN3b s2 MN4b X MN4a s1 MN3a VSS MN1 n1 MN2 VSS MN5 X",
         wiring=wiring,
-        shift=0.12,
-        p_offset=0.26,
+        # puts the X strap on the x = 4.32 track
+        shift=0.06,
         contact_limits={
-            ("p", 0): (2.475, 9.0), ("p", 1): (2.435, 9.0), ("p", 2): (2.46, 9.0), ("p", 3): (2.80, 9.0),
-            ("p", 4): (2.46, 9.0), ("p", 5): (2.435, 9.0),
-            ("n", 0): (0.0, 1.305), ("n", 2): (0.0, 1.345),
+            ("p", 2): (2.80, 9.0), ("p", 4): (2.80, 9.0), ("p", 6): (0.0, 2.66),
+            ("n", 0): (0.0, 1.345), ("n", 2): (0.0, 1.345), ("n", 4): (0.0, 1.345), ("n", 5): (1.0, 1.32),
+            ("n", 6): (0.0, 0.95),
         },
     )

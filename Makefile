@@ -45,16 +45,18 @@ pytest: install
 signoff:
 	signoff run signoff/naplait.toml
 
-# everything that CI runs
+# everything that CI runs; pytest and sign-off both run, and either failing fails the target
 test:
 	@rm -f build/stages.txt
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) generate $(MAKE) --no-print-directory extracted
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
 	$(TIMED) verilog $(MAKE) --no-print-directory models
-	$(TIMED) pytest $(MAKE) --no-print-directory pytest
-	$(TIMED) signoff $(MAKE) --no-print-directory signoff
-	@cat build/stages.txt
+	@status=0; \
+	$(TIMED) pytest $(MAKE) --no-print-directory pytest || status=1; \
+	$(TIMED) signoff $(MAKE) --no-print-directory signoff || status=1; \
+	cat build/stages.txt; \
+	exit $$status
 
 clean:
 	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff

@@ -10,7 +10,7 @@ from naplait import characterise, liberty, spice
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = spice.corner("typ_1p20V_25C")
 SLEW_NS, LOAD_PF = 0.05, 0.01
-TOLERANCE = 0.05
+TOLERANCE = 0.015
 
 BENCHES = {"npl_xor2_1": ROOT / "benches" / "xor2.sp", "npl_mux2_1": ROOT / "benches" / "mux2.sp"}
 

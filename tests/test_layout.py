@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from naplait import cells, layout, lef
@@ -32,7 +34,7 @@ def test_sizing_file_errors(tmp_path):
     (tmp_path / "missing.toml").write_text(text.replace("[group.nor_p]", "[group.other]"))
     with pytest.raises(SizingError, match="nor_p"):
         read_sizing(tmp_path / "missing.toml", circuit)
-    (tmp_path / "under.toml").write_text(text.replace("w = 0.420", "w = 0.250"))
+    (tmp_path / "under.toml").write_text(re.sub(r"w = [0-9.]+", "w = 0.250", text, count=1))
     with pytest.raises(SizingError, match="floor"):
         read_sizing(tmp_path / "under.toml", circuit)
 
@@ -52,8 +54,9 @@ def test_device_wider_than_the_row_is_refused():
 def test_plan_must_match_the_circuit():
     name = "npl_xor2_1"
     good = cells.module(name).plan()
-    wrong = Plan(good.p_row.replace("VDD MP1 p1", "p1 MP1 X"), good.n_row, good.wiring)
-    with pytest.raises(PlanError, match="MP1 between p1 and X"):
+    assert "MP1 p1" in good.p_row
+    wrong = Plan(good.p_row.replace("MP1 p1", "MP1 X"), good.n_row, good.wiring)
+    with pytest.raises(PlanError, match="places MP1 between"):
         layout.draw(cells.circuit(name), cells.sizing(name), wrong)
     short = Plan(good.p_row, good.n_row.rsplit(" MN5 ", 1)[0], lambda g: Wiring())
     with pytest.raises(PlanError):

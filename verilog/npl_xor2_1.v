@@ -10,8 +10,8 @@ module npl_xor2_1 (
   assign X = (A ^ B);
 
   specify
-    (A => X) = (0.158, 0.128);
-    (B => X) = (0.150, 0.124);
+    (A => X) = (0.104, 0.104);
+    (B => X) = (0.105, 0.099);
   endspecify
 
 endmodule

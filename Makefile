@@ -20,10 +20,11 @@ $(VENV)/.installed: pyproject.toml
 views: install
 	$(NAPLAIT) generate $(CELLS)
 
-extracted: views
+# each stage takes what the one before it left under build/; library and test run them in order
+extracted: install
 	$(NAPLAIT) extract $(CELLS)
 
-characterised: extracted
+characterised: install
 	$(NAPLAIT) characterise $(CELLS)
 
 models: install
@@ -33,7 +34,8 @@ models: install
 library:
 	@rm -f build/stages.txt
 	$(TIMED) install $(MAKE) --no-print-directory install
-	$(TIMED) generate $(MAKE) --no-print-directory extracted
+	$(TIMED) generate $(MAKE) --no-print-directory views
+	$(TIMED) extract $(MAKE) --no-print-directory extracted
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
 	$(NAPLAIT) publish --views lef,spice,lib $(CELLS)
 	$(TIMED) verilog $(MAKE) --no-print-directory models
@@ -49,7 +51,8 @@ signoff:
 test:
 	@rm -f build/stages.txt
 	$(TIMED) install $(MAKE) --no-print-directory install
-	$(TIMED) generate $(MAKE) --no-print-directory extracted
+	$(TIMED) generate $(MAKE) --no-print-directory views
+	$(TIMED) extract $(MAKE) --no-print-directory extracted
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
 	$(TIMED) verilog $(MAKE) --no-print-directory models
 	@status=0; \

@@ -18,7 +18,7 @@ which is the order of the schematic's ``.subckt`` line and of the LEF.
    * - npl_xor2_1
      - X = A ^ B
      - A B X VDD VSS
-     - NOR2 feeding an AOI21, static
+     - NOR2 feeding an AOI21 with two-finger inputs, static
      - built, first release
    * - npl_mux2_1
      - X = S ? A1 : A0
@@ -106,12 +106,34 @@ A NOR2 of the inputs feeds an AOI21, which drives X directly:
      - 4
      - n1 = !(A | B)
    * - AOI21
-     - 6
+     - 10
      - X = !(A & B | n1)
 
 X is low when both inputs are high (A & B) and when both are low (n1), and
-high otherwise. The cell has 10 transistors, and A and B each drive four
-gates.
+high otherwise. The AOI21's A and B PMOS are each drawn as two fingers, and
+so is its series NMOS pair (two B-over-A stacks), which makes 14 transistors
+in 10 sites (4.80 um).
+
+The kit's cell is the same circuit with single fingers in 8 sites, and it
+gives 208 ps at the slow corner on ``benches/xor2.sp``
+(``benches/cases/kit_cells.sh``, on the kit's schematic). Our own 8-site
+layout of it gave 241 ps extracted. At the widest single fingers that the
+row holds (PMOS 1.24 um, NMOS 0.96 um) it still gives 188 ps
+(``benches/cases/xor2_single_finger.sp``, run by ``kit_cells.sh``, with 1 fF
+of wire on X in place of extraction), because X rises through two PMOS in
+series. Doubling the AOI21's
+input PMOS halves that pull-up's resistance, and the extracted cell now gives
+157 ps at the slow corner and 104 ps at the typical one. The seventh gate
+column and the diffusion break cost two sites, so npl_xor2_1 misses its area
+goal of 14.5152 um2 (see ``signoff/pending``).
+
+The gate columns are, from the left, A, B, B, A, A, B and n1. The NOR2 sits
+next to the n1 column, so that n1 carries little wire (about 0.74 fF): the
+worst arcs pass through n1, at about 14 ps per fF of its load. Poly straps
+above the PMOS row join the A columns and the B fingers, and one under the
+NMOS row joins the A fingers, which limits the B NMOS fingers under it to
+0.73 um. X reaches the stacks' drain through one Metal2 jumper, which the LEF
+declares as an obstruction.
 
 npl_mux2_1
 ~~~~~~~~~~

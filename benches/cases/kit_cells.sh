@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Runs the xor2 and mux2 benches on the kit's sg13g2_xor2_1 and sg13g2_mux2_1 (schematic netlists) at the slow corner
+# Runs the xor2 and mux2 benches at the slow corner on the kit's sg13g2_xor2_1 and sg13g2_mux2_1 (schematic
+# netlists), and the xor2 bench on the single-finger form of benches/cases/xor2_single_finger.sp
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must be set}"
@@ -36,4 +37,23 @@ for bench in xor2 mux2; do
         echo "$bench: kit cell delay_ps = $figure"
     fi
 done
+
+deck=$run/xor2_single_finger.sp
+{
+    echo "single-finger NOR2 and AOI21 on the xor2 bench, ss, 1.08 V, 125 C"
+    echo ".lib cornerMOSlv.lib mos_ss"
+    echo ".include $root/benches/cases/xor2_single_finger.sp"
+    echo ".param vdd=1.08"
+    echo ".temp 125"
+    sed -e '1d' -e '/^\.end$/d' "$root/benches/xor2.sp"
+    printf '.control\nset num_threads=1\nrun\nquit\n.endc\n.end\n'
+} > "$deck"
+(cd "$run" && PDK=ihp-sg13g2 ngspice -b "$deck" > xor2_single_finger.log 2>&1) || status=1
+figure=$(grep -E '^delay_ps *=' "$run/xor2_single_finger.log" | awk '{print $3}')
+if [ -z "$figure" ] || grep -qi 'error' "$run/xor2_single_finger.log"; then
+    echo "xor2_single_finger: no delay_ps (see $run/xor2_single_finger.log)" >&2
+    status=1
+else
+    echo "xor2 single-finger form: delay_ps = $figure"
+fi
 exit $status

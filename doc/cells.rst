@@ -161,9 +161,10 @@ third NAND2 combines them and drives X:
      - 4
      - X = !(u & v)
 
-The cell has 14 transistors and is 11 sites (5.28 um) wide. A0 and A1 each
-drive two gates and S drives four. X rises through one PMOS and falls
-through two NMOS in series, and each data arc passes two NAND2 stages.
+The cell has 14 transistors and is 10 sites (4.80 um) wide, as the kit's
+sg13g2_mux2_1. A0 and A1 each drive two gates and S drives four. X rises
+through one PMOS and falls through two NMOS in series, and each data arc
+passes two NAND2 stages.
 
 We tried the kit's form first: a select inverter, an AOI22 and an output
 inverter, 12 transistors in 10 sites. Its data arcs pass an AOI22, whose
@@ -171,15 +172,25 @@ output rises through two PMOS in series, and the inverter. At the slow
 corner our own layout of that form, at the widest devices that it allowed
 (PMOS 0.98 um, NMOS 0.73 and 0.96 um), gave 204 ps after extraction in
 ``signoff sim`` on ``benches/mux2.sp``. The kit's sg13g2_mux2_1 gives 220 ps
-on the same bench (``benches/cases/kit_cells.sh``, on the kit's schematic). The NAND2 form gives 157 ps extracted. It needs two more
-transistors, and with three input pins that each need two router access
-points it takes an eleventh site, so npl_mux2_1 misses its area goal of
-18.144 um2 by one site (see ``signoff/pending``).
+on the same bench (``benches/cases/kit_cells.sh``, on the kit's schematic).
+The NAND2 form gives 162 ps at the slow corner and 109 ps at the typical one,
+extracted.
 
-The inner NAND2 gates share one sizing group (PMOS 0.98 um, NMOS 0.96 um),
-and the output NAND2 has PMOS of 1.00 um and NMOS of 0.96 um. S joins its two
-gates by a poly strap above the PMOS row, so the PMOS under that strap can be
-at most 1.01 um wide.
+The gate columns are, from the left, S, sb, A0, u, v, S and A1. S joins its
+two gates by a poly strap above the PMOS row, so the PMOS under that strap
+can be at most 1.01 um wide. The S pin sits on the inverter's gate and the
+A1 pin beside its own, each reaching down over a private node of a NAND2
+stack to a second track crossing. The gate contact of u sits left of X's
+strap and reaches its column by a poly strip under that strap. The sb gate
+contact is raised above the lower track, clear of the S contact's poly, so
+the three PMOS around it start 0.32 um above the row and the first NAND2's
+PMOS are 0.69 um wide. The other NAND2 has PMOS of 0.98 um, all three NAND2
+have NMOS of 0.96 um, and the output NAND2 has PMOS of 1.00 um.
+
+The S arc is the slowest of the cell (224 ps at the slow corner, rising X
+with A0 high and A1 low), because it passes the select inverter as well.
+No row of the specification bounds it; row 19 of ``doc/design_review.rst``
+covers what it means for the SER8 array.
 
 Flip-flops
 ----------

@@ -11,6 +11,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from naplait import template as tp
 from naplait.circuit import Circuit, Device, Size
 from naplait.geometry import Canvas, Label, Rect, nm, snap
@@ -380,8 +382,25 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     for v in wiring.vias:
         canvas.add(tp.VIA1, v.x - via // 2, v.y - via // 2, v.x + via // 2, v.y + via // 2, v.net)
 
+    check_spacing(canvas, r)
     label_pins(canvas, circuit, g.width, r)
     return canvas
+
+
+def check_spacing(canvas: Canvas, rules) -> None:
+    """Metal1 and GatPoly of different nets must keep their spacing rules.
+
+    The kit's DRC judges the finished cell; this catches, while drawing, the plans that a change of
+    size pushes into a neighbour, so that a size move gets a PlanError and not a broken GDS."""
+    for layer, rule in ((tp.METAL1, "M1.b"), (tp.GATPOLY, "Gat.b")):
+        space = nm(rules[rule])
+        shapes = [shape for shape in canvas.on(layer) if shape.net is not None]
+        for index, first in enumerate(shapes):
+            for second in shapes[index + 1:]:
+                if first.net == second.net:
+                    continue
+                if not _clear((first.x0, first.y0, first.x1, first.y1), [second], space):
+                    raise PlanError(f"{canvas.name}: {rule} between {first.net} {first} and {second.net} {second}")
 
 
 def landings(rules) -> tuple[tuple[int, int], tuple[int, int], int, int]:
@@ -392,6 +411,19 @@ def landings(rules) -> tuple[tuple[int, int], tuple[int, int], int, int]:
     metal1 = (cut + 2 * nm(rules["V1.c1"]), cut + 2 * nm(rules["V1.c"]))
     metal2 = (cut + 2 * nm(rules["V1.c1"]),) * 2
     return metal1, metal2, nm(rules["M1.b"]), nm(rules["Mn.b"])
+
+
+def _notch(box, shapes, space) -> bool:
+    """True when the landing, merged with the pin's own Metal1, makes a notch under the spacing."""
+    pin = kdb.Region()
+    for shape in shapes:
+        pin.insert(kdb.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    pin.merge()
+    landing = kdb.Region(kdb.Box(*box))
+    if (landing - pin).is_empty():
+        return False
+    before = pin.notch_check(space).count()
+    return (pin + landing).merged().notch_check(space).count() > before
 
 
 def _clear(box, shapes, space) -> bool:
@@ -407,7 +439,8 @@ def access(canvas: Canvas, net: str, rules=None) -> list[tuple[int, int]]:
     """Track crossings where a router can drop a Via1 onto the pin.
 
     The crossing must lie on the pin's Metal1, and the landing that the router draws around the via
-    (either way round) must keep M1.b from every other net's Metal1. The router's Metal2 over the via
+    (either way round) must keep M1.b from every other net's Metal1 and leave no notch under M1.b
+    against the pin's own. The router's Metal2 over the via
     must keep clear of the cell's own Metal2, which the LEF declares as an obstruction.
     """
     via_pad, m2_pad, m1_space, m2_space = landings(rules or tp.load().rules)
@@ -424,7 +457,7 @@ def access(canvas: Canvas, net: str, rules=None) -> list[tuple[int, int]]:
             continue
         for long, short in (via_pad, via_pad[::-1]):
             box = (x - long // 2, y - short // 2, x + long // 2, y + short // 2)
-            if _clear(box, others, m1_space):
+            if _clear(box, others, m1_space) and not _notch(box, shapes, m1_space):
                 found.append((x, y))
                 break
     return found

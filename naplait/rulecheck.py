@@ -395,8 +395,8 @@ class Structure:
     at: Sketch | None
     past: Sketch | None
     missing: str = ""
-    home: tuple[int, int, int, int] = (0, 0, 0, 0)
-    also: tuple[str, ...] = ()   # nm extent of the at-value region, the past one to its right
+    home: tuple[int, int, int, int] = (0, 0, 0, 0)   # nm extent of the at-value region, the past one to its right
+    also: tuple[str, ...] = ()
 
     def region(self, past: bool) -> tuple[int, int, int, int]:
         x0, y0, x1, y1 = self.home

@@ -104,15 +104,21 @@ def swap_edges(text: str, cell: str, related: str, when: str) -> str:
     return text[:match.start()] + group + text[end:]
 
 
-@pytest.mark.parametrize("cell", list(BENCHES))
-def test_a_swapped_edge_fails_the_comparison(typical, bench_figures, tmp_path, cell):
-    library = liberty.read_library(typical)
-    gaps = {}
-    for name, (related, when, kind) in FIGURES[cell].items():
-        rise, fall = (dict(liberty.arc_tables(library, cell, "X", related, edge))[when].at(SLEW_NS, LOAD_PF) for edge in ("cell_rise", "cell_fall"))
-        gaps[related, when] = abs(rise - fall) / min(rise, fall)
-    (related, when), gap = characterise.worst(gaps)
-    assert gap > 2 * TOLERANCE, "no arc has rise and fall far enough apart for this case"
+# arcs whose rise and fall lie within twice the tolerance of each other at the bench's point, where
+# a swapped edge moves each figure by less than the tolerance (listed misses of the design review, row 21)
+UNSEEN_SWAPS = {("npl_xor2_1", "B", "!A")}
+
+
+def arcs():
+    for cell, figures in FIGURES.items():
+        for related, when in sorted({(pin, side) for pin, side, _ in figures.values()}):
+            miss = (cell, related, when) in UNSEEN_SWAPS
+            marks = [pytest.mark.xfail(strict=True, reason="rise and fall too close to tell apart")] if miss else []
+            yield pytest.param(cell, related, when, marks=marks, id=f"{cell}-{related}-{when}")
+
+
+@pytest.mark.parametrize("cell, related, when", list(arcs()))
+def test_a_swapped_edge_fails_the_comparison(typical, bench_figures, tmp_path, cell, related, when):
     planted = tmp_path / typical.name
     planted.write_text(swap_edges(typical.read_text(), cell, related, when))
     found = mismatches(liberty.read_library(planted), cell, bench_figures[cell])

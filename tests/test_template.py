@@ -101,3 +101,22 @@ def test_a_pin_with_one_access_point_is_refused():
     circuit = replace(cells.circuit("npl_xor2_1"), inputs=["A"], outputs=[])
     with pytest.raises(PlanError, match="pin A has 1 access points"):
         layout.label_pins(canvas, circuit, canvas.width)
+
+
+def test_a_landing_that_leaves_a_notch_is_refused():
+    canvas = Canvas("probe", nm(1.92))
+    canvas.add(template.METAL1, nm(0.40), nm(1.60), nm(1.20), nm(1.76), "A")
+    assert (nm(0.96), nm(1.68)) in layout.access(canvas, "A")
+    # a gate pad of the same pin, 95 nm from where the landing would reach
+    canvas.add(template.METAL1, nm(0.60), nm(1.55), nm(0.76), nm(1.81), "A")
+    assert (nm(0.96), nm(1.68)) not in layout.access(canvas, "A")
+
+
+def test_drawing_refuses_metal1_of_two_nets_under_m1b():
+    canvas = Canvas("probe", nm(1.92))
+    canvas.add(template.METAL1, nm(0.40), nm(1.60), nm(0.56), nm(1.76), "A")
+    canvas.add(template.METAL1, nm(0.74), nm(1.60), nm(0.90), nm(1.76), "B")
+    layout.check_spacing(canvas, template.load().rules)
+    canvas.add(template.METAL1, nm(1.075), nm(1.60), nm(1.235), nm(1.76), "C")
+    with pytest.raises(PlanError, match="M1.b between B"):
+        layout.check_spacing(canvas, template.load().rules)

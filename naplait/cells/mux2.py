@@ -18,14 +18,14 @@ def circuit() -> Circuit:
             Device("MNi", NMOS, "sb", "S", "VSS", "sel_n"),
 
             # u = !(A0 & sb)
-            Device("MPsb", PMOS, "u", "sb", "VDD", "nand_p"),
-            Device("MPa0", PMOS, "u", "A0", "VDD", "nand_p"),
+            Device("MPsb", PMOS, "u", "sb", "VDD", "nand1_p"),
+            Device("MPa0", PMOS, "u", "A0", "VDD", "nand1_p"),
             Device("MNa0", NMOS, "u", "A0", "s1", "nand_n"),
             Device("MNsb", NMOS, "s1", "sb", "VSS", "nand_n"),
 
             # v = !(A1 & S)
-            Device("MPa1", PMOS, "v", "A1", "VDD", "nand_p"),
-            Device("MPs", PMOS, "v", "S", "VDD", "nand_p"),
+            Device("MPa1", PMOS, "v", "A1", "VDD", "nand2_p"),
+            Device("MPs", PMOS, "v", "S", "VDD", "nand2_p"),
             Device("MNa1", NMOS, "v", "A1", "s2", "nand_n"),
             Device("MNs", NMOS, "s2", "S", "VSS", "nand_n"),
 
@@ -39,7 +39,6 @@ def circuit() -> Circuit:
 
 
 def plan():
-    from naplait import template as tp
     from naplait.layout import Pad, Plan, PolyStrap, Wire, Wiring
 
     def wiring(g):
@@ -47,24 +46,29 @@ def plan():
         r = g.r
         w = Wiring()
 
-        # S: both gates on one poly strap over the PMOS row, pin on the NAND2 side
+        # S: both gates on one poly strap over the PMOS row; pin on the inverter's gate, reaching
+        # down to the N row's top track
         strap_y = round((g.t.edges.tie_high.y0 - r["Gat.d"] - r["Gat.a"]) * 1000)
         w.straps.append(PolyStrap(0, 5, strap_y))
-        s_pin = g.track(8)
-        w.pads.append(Pad(5, s_pin, low, vertical=True))
-        w.wires.append(Wire("S", [(s_pin, 1260 - 80), (s_pin, low)]))
+        s_pad = g.gap("n", 0) + 340
+        s_pin = g.track(2)
+        w.pads.append(Pad(0, s_pad, low, vertical=True))
+        w.wires.append(Wire("S", [(s_pad + 50, low), (s_pin + 25, low)], 260))
+        w.wires.append(Wire("S", [(s_pin, 1260 - 0), (s_pin, low)], 210))
 
-        # sb: inverter drains to the NAND2 gate along the lower middle track
+        # sb: inverter drains up to a raised gate contact, clear of the S contact's poly
         sb = g.gap("n", 0)
-        sb_pad = g.col(1) - 110
+        sb_pad = g.gap("p", 2) - 340
+        sb_y = high + 60
         w.wires.append(Wire("sb", [(sb, 1300), (sb, 2500)]))
-        w.wires.append(Wire("sb", [(sb, low), (sb_pad, low)]))
-        w.pads.append(Pad(1, sb_pad, low, vertical=True))
+        w.wires.append(Wire("sb", [(sb, sb_y), (sb_pad, sb_y)]))
+        w.pads.append(Pad(1, sb_pad, sb_y, vertical=True))
 
         # A0: pad beside its gate, bar down over the private node s1
         a0 = g.track(3)
         w.pads.append(Pad(2, g.col(2) - 110, low, vertical=True))
-        w.wires.append(Wire("A0", [(a0, 1260 - 80), (a0, low), (g.col(2) - 110, low)]))
+        w.wires.append(Wire("A0", [(a0, 1260 - 40), (a0, low)], 210))
+        w.wires.append(Wire("A0", [(a0 + 50, low), (g.col(2) - 110 - 50, low)], 260))
 
         # u: drains joined along the upper track; the gate contact sits left of X's strap and reaches
         # its column by a poly strip under that strap
@@ -74,7 +78,7 @@ def plan():
         w.pads.append(Pad(3, u_contact, low, vertical=True))
         w.wires.append(Wire("u", [(u_n, low), (u_contact, low)]))
 
-        # X: NAND3 drains joined along the upper track
+        # X: output NAND2 drains joined along the upper track
         x_n, x_p = g.gap("n", 3, 1), g.gap("p", 4)
         w.wires.append(Wire("X", [(x_n, 1300), (x_n, high), (x_p, high), (x_p, 2500)]))
 
@@ -85,10 +89,12 @@ def plan():
         w.wires.append(Wire("v", [(v_n, 1300), (v_n, high), (v_pad, high), (v_pad, low)]))
         w.wires.append(Wire("v", [(v_p, 2500), (v_p, high)]))
 
-        # A1: pad beside its gate, bar down over the private node s2
-        a1 = g.track(9)
-        w.pads.append(Pad(6, a1, low, vertical=True))
-        w.wires.append(Wire("A1", [(a1, 1260 - 115), (a1, low)]))
+        # A1: pad on its gate, bar back along the lower track and down over the private node s2
+        a1 = g.track(8)
+        a1_pad = g.right(5) + 330
+        w.pads.append(Pad(6, a1_pad, low, vertical=True))
+        w.wires.append(Wire("A1", [(a1, 1260 - 40), (a1, low)], 210))
+        w.wires.append(Wire("A1", [(a1 + 50, low), (a1_pad - 50, low)], 260))
         return w
 
     return Plan(
@@ -96,10 +102,10 @@ def plan():
         n_row="sb MNi VSS MNsb s1 MNa0 u | X MNu s3 MNv VSS MNs s2 MNa1 v",
         wiring=wiring,
         shift=0.12,
-        sites=11,
-        gap_min={3: 0.91, 5: 0.53, 6: 0.44},
+        gap_min={3: 0.91},
+        device_offsets={"MPi": 0.32, "MPsb": 0.32, "MPa0": 0.32},
         contact_limits={
-            ("p", 3): (2.41, 9.0), ("p", 5): (2.41, 9.0), ("p", 7): (2.41, 9.0),
-            ("n", 5): (0.0, 0.925),
+            ("p", 1): (2.47, 9.0), ("p", 3): (2.41, 9.0), ("p", 5): (2.41, 9.0), ("p", 7): (2.41, 9.0),
+            ("n", 1): (0.0, 0.925), ("n", 5): (0.0, 1.32),
         },
     )

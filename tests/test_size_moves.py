@@ -1,0 +1,38 @@
+"""Every width move of 10 % that the floor and the device region allow must draw without a new plan."""
+
+import pytest
+
+from naplait import cells, layout, template
+from naplait.circuit import WIDTH_FLOOR_UM, Size
+
+# moves that the present plans cannot take (listed misses of the design review, row 17)
+MISSES = {
+    ("npl_xor2_1", "nor_n", 0.675): "the NOR2's VSS contact is held under the A strap's track",
+    ("npl_mux2_1", "sel_n", 0.675): "the inverter's VSS contact is held low for the S pin's landing",
+    ("npl_mux2_1", "nand1_p", 0.76): "the raised sb contact leaves the NAND2 PMOS too little room under the S strap",
+    ("npl_mux2_1", "out_p", 1.1): "the output PMOS would reach the S strap",
+}
+
+
+def moves():
+    region = template.load()
+    found = []
+    for name in cells.CELLS:
+        circuit = cells.circuit(name)
+        for group, size in cells.sizing(name).items():
+            pmos = next(d for d in circuit.devices if d.group == group).is_pmos
+            cap = region.p_max_w if pmos else region.n_max_w
+            for factor in (0.9, 1.1):
+                width = round(round(size.w * factor / 0.005) * 0.005, 3)
+                if WIDTH_FLOOR_UM <= width <= cap:
+                    miss = MISSES.get((name, group, width))
+                    marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
+                    found.append(pytest.param(name, group, width, marks=marks, id=f"{name}-{group}-{width}"))
+    return found
+
+
+@pytest.mark.parametrize("name, group, width", moves())
+def test_width_move_draws(name, group, width):
+    sizes = dict(cells.sizing(name), **{group: Size(w=width)})
+    canvas = layout.draw(cells.circuit(name), sizes, cells.module(name).plan())
+    assert canvas.width == layout.draw(cells.circuit(name), cells.sizing(name), cells.module(name).plan()).width

@@ -15,14 +15,14 @@ the slow corner, and written out as Liberty and Verilog.
 | Cell | Function | Sites | Area | Delay at the slow corner | Kit cell on the same bench |
 | --- | --- | --- | --- | --- | --- |
 | npl_xor2_1 | X = A ^ B | 10 | 18.14 um2 | 157 ps | sg13g2_xor2_1, 8 sites, 208 ps |
-| npl_mux2_1 | X = S ? A1 : A0 | 11 | 19.96 um2 | 157 ps | sg13g2_mux2_1, 10 sites, 220 ps |
+| npl_mux2_1 | X = S ? A1 : A0 | 10 | 18.14 um2 | 162 ps | sg13g2_mux2_1, 10 sites, 220 ps |
 
 The delays are the worst data arc at a 50 ps input slew into 10 fF at ss, 1.08 V and 125 C, which the
 specification bounds at 180 ps. Ours come from `signoff sim` on the extracted cells, the kit's from
 `benches/cases/kit_cells.sh` on the kit's schematic netlists. Both cells pass drc, abutment, lvs, pex,
 lef, original, logic, liberty, arcs and rebuilt, and their delay rows at both corners; the routed check
-waits for the routed block. They are wider than the kit's cells, whose forms miss the 180 ps rows, so
-their area goals stay open.
+waits for the routed block. npl_mux2_1 has the kit cell's width. npl_xor2_1 is two sites wider than
+the kit's cell, whose form misses the 180 ps row, so its area goal stays open.
 
 The flip-flops, the clocked SR latch, the drive-2 cells, tap and fill, the demonstrator arrays and the
 routed block are not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes the

@@ -187,8 +187,8 @@ the three PMOS around it start 0.32 um above the row and the first NAND2's
 PMOS are 0.69 um wide. The other NAND2 has PMOS of 0.98 um, all three NAND2
 have NMOS of 0.96 um, and the output NAND2 has PMOS of 1.00 um.
 
-The S arc is the slowest of the cell (224 ps at the slow corner, rising X
-with A0 high and A1 low), because it passes the select inverter as well.
+The S arc is the slowest of the cell (224 ps at the slow corner, X rising
+as S falls with A0 high and A1 low), because it passes the select inverter.
 No row of the specification bounds it; row 19 of ``doc/design_review.rst``
 covers what it means for the SER8 array.
 

@@ -13,6 +13,14 @@ signoff and then fail in a block. Nothing was simulated in either review. The
 last two columns name the test or run that covers each fix, and whether it
 exists now or comes with the part it concerns.
 
+The work of the first issue changed the plan in places: static forms only for
+XOR2 and MUX2, fingers drawn as gate columns of their own, a pin-access rule
+that counts the router's landing, Metal2 inside a cell, and a planted fault
+built early. One fresh reviewer, who had not worked on the project, read those
+changes against the plan and reported rows 17 to 22. That review read the
+drawings, the Liberty files and the code, and ran the layout engine and
+KLayout's space check; it ran no simulation.
+
 Several fixes concern parts that are not built yet: the flip-flops, the SR
 latch and its ``sr_ratio`` bench, the sizing loop, the demonstrator arrays
 and their stream bench, the routed block with ``flow/tapcell.tcl`` and
@@ -215,3 +223,72 @@ together with those parts.
        (``doc/cells.rst``).
      - The retention bench at the three process corners.
      - Not built yet. Comes with the C2MOS and TSPC flip-flops.
+   * - 17
+     - A change of size can need a new plan. Widths are capped by the row
+       (NMOS 0.96 um, PMOS 1.24 um) and by poly straps, fingers are columns of
+       the plan, and wiring names columns by number. A 10 % move of
+       npl_xor2_1's nor_n finds no room for a contact, and two moves of
+       npl_mux2_1 drew poly 160 nm from the S strap without an error, so the
+       loop's upsizing moves have no legal step.
+     - blocker
+     - Now: the engine refuses Metal1 or poly of two nets under M1.b or
+       Gat.b with a PlanError, so no move yields a broken GDS. With the loop:
+       fingers become part of a size (one plan column split in n), or the
+       loop searches one plan per finger count.
+     - ``tests/test_size_moves.py``: every 10 % width move within the floor
+       and the row must draw. Four moves fail today and are listed there.
+     - Engine check and test exist, with four listed misses. Fingers as a
+       size come with the loop (``signoff/pending``, plan:loop:fingers).
+   * - 18
+     - npl_xor2_1's inputs each drive six gates (A 7.7 fF, B 6.5 fF) and X
+       rises in 114 to 123 ps at the slow corner. In the PRBS7 loop that adds
+       about 48 ps outside every row (flip-flop load, slow Q edge into the
+       XOR2, slow X edge into D), which leaves about 9 ps of the 57 ps slack
+       once the wiring takes its 30 ps. Estimated with the kit's
+       sg13g2_dfrbpq_1 as stand-in flip-flop.
+     - major
+     - Score XOR2 and MUX2 from a real driver into a flip-flop's D pin, or
+       bound X's slew, and give pin load and D slew lines in the budget.
+     - A slow-corner path bench: flip-flop, extracted npl_xor2_1 and the
+       wiring load, into a flip-flop's D, closing within 636.7 ps.
+     - Not built yet. Comes with the flip-flops and the demonstrator
+       (``signoff/pending``, plan:bench:prbs7_path).
+   * - 19
+     - npl_mux2_1's S arc is the slowest (219 ps at review, 224 ps now, at the
+       slow corner and 10 fF), and no row bounds it. If LOAD leaves a
+       CLK-clocked flip-flop and drives the eight S pins of SER8 (38 fF), the
+       path misses 666.7 ps by about 80 ps.
+     - major
+     - State how the stream bench times LOAD. Then add a row and a budget
+       line for the S arc, or launch LOAD early, or buffer it.
+     - The stream bench at the slow corner with LOAD from a CLK-clocked
+       flip-flop.
+     - Not built yet. Comes with the SER8 array (``signoff/pending``,
+       plan:bench:ser8_load).
+   * - 20
+     - The pin-access check counted a crossing whose via landing leaves a
+       notch under M1.b against the pin's own metal (npl_xor2_1 pin B at
+       1.92, 1.68). B had two other points, so no cell failed.
+     - minor
+     - The landing is merged with the pin's Metal1, and KLayout's notch
+       check must find no new notch.
+     - ``tests/test_template.py`` (a landing that leaves a notch is refused).
+     - Fixed. The test exists.
+   * - 21
+     - At the bench's point some arcs rise and fall within 3 % of each
+       other, so a swapped edge there stays inside the 1.5 % comparison, and
+       the test planted a swap only on the widest arc.
+     - minor
+     - Plant the swap on every arc. Where rise and fall lie within twice the
+       tolerance, the swap moves each figure by less than the tolerance and
+       cannot be seen at that point.
+     - ``tests/test_bench_liberty.py``, one planted swap per arc.
+     - The test exists. npl_xor2_1's B arc with A low is a listed miss.
+   * - 22
+     - Stale text: the XOR2's transistor count, "NAND3" for the MUX2's
+       output stage, a misplaced comment in the rule check, and a machine
+       path in ``tests/conftest.py``.
+     - minor
+     - Corrected.
+     - None needed.
+     - Fixed.

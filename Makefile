@@ -7,7 +7,7 @@ NAPLAIT := $(PYTHON) -m naplait.cli
 CELLS := npl_xor2_1 npl_mux2_1
 TIMED := tools/timed
 
-.PHONY: library test install views extracted characterised models publish pytest signoff clean
+.PHONY: library test built install views extracted characterised models pytest signoff clean
 
 install: $(VENV)/.installed
 
@@ -30,13 +30,16 @@ characterised: install
 models: install
 	$(NAPLAIT) verilog $(CELLS)
 
-# the main job: views, extraction, Liberty and Verilog, copied over the committed files
-library:
+# generation, extraction and characterisation, each stage timed
+built:
 	@rm -f build/stages.txt
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) generate $(MAKE) --no-print-directory views
 	$(TIMED) extract $(MAKE) --no-print-directory extracted
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
+
+# the main job: views, extraction, Liberty and Verilog, copied over the committed files
+library: built
 	$(NAPLAIT) publish --views lef,spice,lib $(CELLS)
 	$(TIMED) verilog $(MAKE) --no-print-directory models
 	$(NAPLAIT) publish --views verilog $(CELLS)
@@ -48,12 +51,7 @@ signoff:
 	signoff run signoff/naplait.toml
 
 # everything that CI runs; pytest and sign-off both run, and either failing fails the target
-test:
-	@rm -f build/stages.txt
-	$(TIMED) install $(MAKE) --no-print-directory install
-	$(TIMED) generate $(MAKE) --no-print-directory views
-	$(TIMED) extract $(MAKE) --no-print-directory extracted
-	$(TIMED) characterise $(MAKE) --no-print-directory characterised
+test: built
 	$(TIMED) verilog $(MAKE) --no-print-directory models
 	@status=0; \
 	$(TIMED) pytest $(MAKE) --no-print-directory pytest || status=1; \

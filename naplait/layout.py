@@ -135,7 +135,11 @@ class Geometry:
         contacted = nm(2 * r["Cnt.f"] + r["Cnt.a"])
         bare = nm(r["Gat.b"])
         broken = 2 * end_span + nm(r["Act.b"])
-        self.margin = snap(math.ceil(r["Act.b"] / 2 / 0.005) * 0.005)
+        # Activ keeps half of Act.b from the cell edge, and a PMOS keeps pSD.c inside the kit's pSD band,
+        # which overhangs the edge by less than pSD.c
+        edges = template.edges
+        self.margin = max(snap(math.ceil(r["Act.b"] / 2 / 0.005) * 0.005),
+                          nm(round(r["pSD.c"] - edges.psd_high.overhang, 4)))
         x = self.margin + nm(plan.shift) + end_span
         self.length = [nm(sizes[d.group].l) for d in p_order]
         self.left: list[int] = []

@@ -101,7 +101,7 @@ def plan():
         p_row="sb MPi VDD MPsb u MPa0 VDD MPu X MPv VDD MPs v MPa1 VDD",
         n_row="sb MNi VSS MNsb s1 MNa0 u | X MNu s3 MNv VSS MNs s2 MNa1 v",
         wiring=wiring,
-        shift=0.12,
+        shift=0.115,
         gap_min={3: 0.91},
         device_offsets={"MPi": 0.32, "MPsb": 0.32, "MPa0": 0.32},
         contact_limits={

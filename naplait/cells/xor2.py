@@ -91,7 +91,7 @@ def plan():
         n_row="VSS MN3b s2 MN4b X MN4a s1 MN3a VSS MN1 n1 MN2 VSS MN5 X",
         wiring=wiring,
         # puts the X strap on the x = 4.32 track
-        shift=0.06,
+        shift=0.055,
         contact_limits={
             ("p", 2): (2.80, 9.0), ("p", 4): (2.80, 9.0), ("p", 6): (0.0, 2.66),
             ("n", 0): (0.0, 1.345), ("n", 2): (0.0, 1.345), ("n", 4): (0.0, 1.345), ("n", 5): (1.0, 1.32),

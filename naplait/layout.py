@@ -300,6 +300,10 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
         for column, device in enumerate(order):
             y0, y1 = g.device_span(device)
             left_gap, right_gap = g.gaps[(row, column)], g.gaps[(row, column + 1)]
+            if right_gap.kind == "shared" and g.left[column + 1] - g.right(column) < extension_sd \
+                    and g.device_span(order[column + 1]) != (y0, y1):
+                raise PlanError(f"{row} row: {device.name} and {order[column + 1].name} differ in width "
+                                f"across a gap narrower than Act.c")
             # shared diffusion reaches Act.c past the gate, so a wider neighbour keeps its extension
             x0 = g.left[column] - end_span if left_gap.kind != "shared" else \
                 min((g.right(column - 1) + g.left[column]) // 2, g.left[column] - extension_sd)

@@ -82,3 +82,16 @@ def test_lef_pins_follow_the_port_order(name):
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert pins == circuit.ports
     assert text == lef.write(canvas, circuit)
+
+
+def test_unequal_widths_across_a_bare_gap_are_refused():
+    from naplait.circuit import NMOS, PMOS, Circuit, Device
+    circuit = Circuit("npl_probe_1", ["A", "B"], ["Y"], {"Y": "A"}, [
+        Device("MP1", PMOS, "p", "A", "VDD", "p"), Device("MP2", PMOS, "Y", "B", "p", "p"),
+        Device("MN1", NMOS, "Y", "A", "s", "n1"), Device("MN2", NMOS, "s", "B", "VSS", "n2")])
+    plan = Plan("VDD MP1 p MP2 Y", "Y MN1 s MN2 VSS", lambda g: Wiring())
+    sizes = {"p": Size(w=0.60), "n1": Size(w=0.50), "n2": Size(w=0.50)}
+    with pytest.raises(PlanError, match="pin"):
+        layout.draw(circuit, sizes, plan)
+    with pytest.raises(PlanError, match="narrower than Act.c"):
+        layout.draw(circuit, dict(sizes, n2=Size(w=0.60)), plan)

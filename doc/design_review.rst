@@ -283,7 +283,9 @@ together with those parts.
        tolerance, the swap moves each figure by less than the tolerance and
        cannot be seen at that point.
      - ``tests/test_bench_liberty.py``, one planted swap per arc.
-     - The test exists. npl_xor2_1's B arc with A low is a listed miss.
+     - The test exists, and now compares the built Liberty with the bench on
+       the extracted netlists. npl_xor2_1's A arc with B low (rise and fall
+       0.2 % apart) is a listed miss.
    * - 22
      - Stale text: the XOR2's transistor count, "NAND3" for the MUX2's
        output stage, a misplaced comment in the rule check, and a machine

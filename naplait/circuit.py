@@ -3,14 +3,11 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-
-GRID_UM = 0.005
-WIDTH_FLOOR_UM = 0.30
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING_DIR = ROOT / "sizing"
@@ -56,7 +53,6 @@ class Circuit:
     outputs: list[str]
     function: dict[str, str]      # Liberty syntax, one entry per output
     devices: list[Device]
-    internal: list[str] = field(default_factory=list)
 
     @property
     def ports(self) -> list[str]:
@@ -69,29 +65,30 @@ class Circuit:
                 seen.append(device.group)
         return seen
 
-    def nets(self) -> list[str]:
-        names: list[str] = []
-        for device in self.devices:
-            for net in (device.drain, device.gate, device.source):
-                if net not in names:
-                    names.append(net)
-        return names
 
 
-def on_grid(value: float) -> bool:
-    steps = value / GRID_UM
+def limits() -> tuple[float, float, float]:
+    """Grid, width floor (Cnt.a plus twice Cnt.c, a contacted device) and least length (Gat.a), in um."""
+    from naplait import rules
+    table = rules.load()
+    return table.grid, round(table["Cnt.a"] + 2 * table["Cnt.c"], 4), table["Gat.a"]
+
+
+def on_grid(value: float, grid: float) -> bool:
+    steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
 
 def check_size(group: str, size: Size) -> None:
-    if size.w < WIDTH_FLOOR_UM - 1e-9:
-        raise SizingError(f"group {group}: width {size.w} um is under the {WIDTH_FLOOR_UM} um floor "
+    grid, floor, length = limits()
+    if size.w < floor - 1e-9:
+        raise SizingError(f"group {group}: width {size.w} um is under the {floor:g} um floor "
                           "for a contacted device (Cnt.a plus twice Cnt.c)")
     for label, value in (("width", size.w), ("length", size.l)):
-        if not on_grid(value):
-            raise SizingError(f"group {group}: {label} {value} um is off the {GRID_UM} um grid")
-    if size.l < 0.13 - 1e-9:
-        raise SizingError(f"group {group}: length {size.l} um is under Gat.a (0.13 um)")
+        if not on_grid(value, grid):
+            raise SizingError(f"group {group}: {label} {value} um is off the {grid:g} um grid")
+    if size.l < length - 1e-9:
+        raise SizingError(f"group {group}: length {size.l} um is under Gat.a ({length:g} um)")
     if size.fingers < 1:
         raise SizingError(f"group {group}: {size.fingers} fingers")
 
@@ -109,22 +106,13 @@ def read_sizing(path: Path, circuit: Circuit) -> dict[str, Size]:
         if group not in groups:
             raise SizingError(f"{path}: group {group} of {circuit.name} has no size")
         entry = groups[group]
-        size = Size(w=float(entry["w"]), l=float(entry.get("l", 0.13)), fingers=int(entry.get("fingers", 1)))
+        try:
+            size = Size(w=float(entry["w"]), l=float(entry.get("l", limits()[2])), fingers=int(entry.get("fingers", 1)))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: group {group} has no usable size ({error!r})") from error
         check_size(group, size)
         sizes[group] = size
     unknown = sorted(set(groups) - set(circuit.groups()))
     if unknown:
         raise SizingError(f"{path}: unknown groups {', '.join(unknown)}")
     return sizes
-
-
-def format_sizing(circuit: Circuit, sizes: dict[str, Size], header: str) -> str:
-    lines = [f"# {header}", f'cell = "{circuit.name}"', ""]
-    for group in circuit.groups():
-        size = sizes[group]
-        lines.append(f"[group.{group}]")
-        lines.append(f"w = {size.w:.3f}")
-        lines.append(f"l = {size.l:.3f}")
-        lines.append(f"fingers = {size.fingers}")
-        lines.append("")
-    return "\n".join(lines)

@@ -8,13 +8,11 @@ import shutil
 import subprocess
 import sys
 import time
-from pathlib import Path
 
-from naplait import cells
+from naplait import cells, spice
 from naplait.circuit import ROOT
 
 CONFIG = "signoff/naplait.toml"
-CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 TYPICAL_LIB = "lib/naplait_typ_1p20V_25C.lib"
 
 
@@ -29,7 +27,7 @@ def generate(args) -> None:
     from naplait import generate as gen
     for name in _names(args.cells):
         canvas = gen.generate(name)
-        print(f"{name}: {canvas.width / 1000:.2f} um wide, {gen.area_um2(canvas)} um2")
+        print(f"{name}: {canvas.width / 1000:.2f} um wide, {gen.area_um2(canvas.width)} um2")
 
 
 def extract(args) -> None:
@@ -44,12 +42,9 @@ def extract(args) -> None:
 
 
 def characterise(args) -> None:
-    from naplait import characterise as char, generate as gen, layout
+    from naplait import characterise as char, generate as gen
     names = _names(args.cells)
-    areas = {}
-    for name in names:
-        canvas = layout.draw(cells.circuit(name), cells.sizing(name), cells.module(name).plan())
-        areas[name] = gen.area_um2(canvas)
+    areas = {name: gen.area_um2(gen.width_nm(name)) for name in names}
     char.characterise_library(names, ROOT / "build" / "extracted", ROOT / "build" / "lib", areas)
 
 
@@ -68,7 +63,7 @@ def publish(args) -> None:
     for folder in args.views.split(","):
         if folder not in VIEW_SUFFIX:
             raise SystemExit(f"naplait: no view folder {folder}; choose from {', '.join(VIEW_SUFFIX)}")
-        files = [f"naplait_{corner}" for corner in CORNERS] if folder == "lib" else names
+        files = [f"naplait_{corner}" for corner in spice.CORNERS] if folder == "lib" else names
         changed += gen.publish(files, {folder: VIEW_SUFFIX[folder]})
     for path in changed:
         print(f"updated {path.relative_to(ROOT)}")

@@ -6,15 +6,13 @@ import filecmp
 import shutil
 from pathlib import Path
 
-from naplait import cells, geometry, layout, lef, views
+from naplait import cells, geometry, layout, lef, template, views
 from naplait.circuit import ROOT
 
-VIEWS = {"lef": ".lef", "spice": ".spice"}
 
-
-def generate(name: str, build: Path = ROOT / "build", sizing_dir: Path | None = None) -> layout.Canvas:
+def generate(name: str, build: Path = ROOT / "build") -> layout.Canvas:
     circuit = cells.circuit(name)
-    sizes = cells.sizing(name) if sizing_dir is None else cells.sizing(name, sizing_dir)
+    sizes = cells.sizing(name)
     canvas = layout.draw(circuit, sizes, cells.module(name).plan())
     geometry.write_gds(canvas, build / "gds" / f"{name}.gds")
     views.write_atomic(build / "lef" / f"{name}.lef", lef.write(canvas, circuit))
@@ -22,8 +20,14 @@ def generate(name: str, build: Path = ROOT / "build", sizing_dir: Path | None = 
     return canvas
 
 
-def area_um2(canvas: layout.Canvas) -> float:
-    return round(canvas.width / 1000 * 3.78, 4)
+def area_um2(width_nm: int) -> float:
+    return round(width_nm / 1000 * template.SITE_H, 4)
+
+
+def width_nm(name: str) -> int:
+    """The cell's width from its plan and sizes, without drawing it."""
+    plan = cells.module(name).plan()
+    return layout.Geometry(cells.circuit(name), cells.sizing(name), plan, template.load()).width
 
 
 def publish(names: list[str], folders: dict[str, str], build: Path = ROOT / "build", root: Path = ROOT) -> list[Path]:

@@ -15,7 +15,7 @@ import klayout.db as kdb
 
 from naplait import template as tp
 from naplait.circuit import Circuit, Device, Size
-from naplait.geometry import Canvas, Label, Rect, nm, snap
+from naplait.geometry import Canvas, Label, nm, snap
 
 
 class PlanError(RuntimeError):
@@ -32,12 +32,6 @@ class Gap:
     contacted: tuple[bool, ...]
     x: tuple[int, ...] = ()  # contact centre per net
     limit: tuple[int, int] | None = None
-
-
-@dataclass
-class Stick:
-    devices: list[list[Device]]            # per row, in column order
-    gaps: dict[tuple[str, int], Gap]
 
 
 def parse_row(text: str, devices: dict[str, Device], row: str):
@@ -177,8 +171,7 @@ class Geometry:
             elif gap.kind == "break":
                 gap.x = (self.right(index - 1) + reach, self.left[index] - reach)
             else:
-                gap.x = ((self.right(index - 1) + self.left[index]) // 2,)
-                gap.x = (snap(gap.x[0] / 1000),)
+                gap.x = (snap((self.right(index - 1) + self.left[index]) / 2000),)
 
         for (row, index), (low, high) in plan.contact_limits.items():
             self.gaps[(row, index)].limit = (nm(low), nm(high))
@@ -365,7 +358,6 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     for pad in wiring.pads:
         net = g.gate_net[pad.column]
         canvas.add(tp.CONT, pad.x - cont // 2, pad.y - cont // 2, pad.x + cont // 2, pad.y + cont // 2, net)
-        canvas.add(tp.GATPOLY, pad.x - pad_half, pad.y - pad_half, pad.x + pad_half, pad.y + pad_half, net)
         canvas.add(tp.GATPOLY, min(pad.x - pad_half, g.left[pad.column]), pad.y - pad_half,
                    max(pad.x + pad_half, g.right(pad.column)), pad.y + pad_half, net)
         if pad.vertical:
@@ -448,8 +440,8 @@ def access(canvas: Canvas, net: str, rules=None) -> list[tuple[int, int]]:
 
     The crossing must lie on the pin's Metal1, and the landing that the router draws around the via
     (either way round) must keep M1.b from every other net's Metal1 and leave no notch under M1.b
-    against the pin's own. The router's Metal2 over the via
-    must keep clear of the cell's own Metal2, which the LEF declares as an obstruction.
+    against the pin's own. The router's Metal2 over the via must keep clear of the cell's own Metal2,
+    which the LEF declares as an obstruction.
     """
     via_pad, m2_pad, m1_space, m2_space = landings(rules or tp.load().rules)
     shapes = canvas.net_shapes(net)

@@ -101,10 +101,6 @@ class Rules:
             raise RuleError(f"rule {name} is not in the project's rule table")
         return self.values[name]
 
-    def snap_up(self, value: float) -> float:
-        steps = -(-round(value / self.grid, 6) // 1)
-        return round(steps * self.grid, 4)
-
 
 def load(path: str | os.PathLike | None = None, table: list[Rule] = TABLE) -> Rules:
     path = Path(path) if path is not None else deck_path()

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,13 +41,27 @@ class Corner:
     temp: float
 
 
-CORNERS = {
-    corner.name: corner
-    for corner in (
-        Corner("typ_1p20V_25C", "tt", 1.2, 25.0),
-        Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
-    )
-}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "naplait.limits.toml"
+
+
+class SpecificationError(RuntimeError):
+    pass
+
+
+def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    """The corners of the locked specification."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
+        corners = {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                   for entry in entries}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SpecificationError(f"cannot read the corners of {path}: {error!r}") from error
+    if not corners:
+        raise SpecificationError(f"{path} names no corner")
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def corner(name: str) -> Corner:

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -63,22 +62,25 @@ def mismatches(library: liberty.Group, cell: str, figures: dict[str, float | Non
     return found
 
 
+def _built(path: Path) -> Path:
+    if not path.exists():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run the build stages of `make test` first")
+    return path
+
+
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    """A copy of the schematics, so that the benches and the library see the same netlists."""
-    folder = tmp_path_factory.mktemp("netlists")
+def netlists():
+    """The extracted netlists that the library was characterised on."""
+    folder = _built(ROOT / "build" / "extracted")
     for cell in BENCHES:
-        shutil.copyfile(ROOT / "spice" / f"{cell}.spice", folder / f"{cell}.spice")
+        _built(folder / f"{cell}.spice")
     return folder
 
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory, netlists):
-    """Both cells characterised at the typical corner."""
-    folder = tmp_path_factory.mktemp("characterise")
-    (path,) = characterise.characterise_library(list(BENCHES), netlists, folder / "lib",
-                                                {"npl_xor2_1": 6.8, "npl_mux2_1": 7.3}, ("typ_1p20V_25C",), folder / "sim")
-    return path
+def typical():
+    """The typical library that the build stages wrote from those netlists."""
+    return _built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib")
 
 
 @pytest.fixture(scope="module")
@@ -106,7 +108,7 @@ def swap_edges(text: str, cell: str, related: str, when: str) -> str:
 
 # arcs whose rise and fall lie within twice the tolerance of each other at the bench's point, where
 # a swapped edge moves each figure by less than the tolerance (listed misses of the design review, row 21)
-UNSEEN_SWAPS = {("npl_xor2_1", "B", "!A")}
+UNSEEN_SWAPS = {("npl_xor2_1", "A", "!B")}
 
 
 def arcs():

@@ -95,3 +95,9 @@ def test_unequal_widths_across_a_bare_gap_are_refused():
         layout.draw(circuit, sizes, plan)
     with pytest.raises(PlanError, match="narrower than Act.c"):
         layout.draw(circuit, dict(sizes, n2=Size(w=0.60)), plan)
+
+
+def test_sizing_without_a_width_is_refused(tmp_path):
+    (tmp_path / "nowidth.toml").write_text((SIZING_DIR / "npl_xor2_1.toml").read_text().replace("w = ", "l = ", 1))
+    with pytest.raises(SizingError, match="no usable size"):
+        read_sizing(tmp_path / "nowidth.toml", cells.circuit("npl_xor2_1"))

@@ -3,7 +3,7 @@
 import pytest
 
 from naplait import cells, layout, template
-from naplait.circuit import WIDTH_FLOOR_UM, Size
+from naplait.circuit import Size, limits
 
 # moves that the present plans cannot take (listed misses of the design review, row 17)
 MISSES = {
@@ -16,6 +16,7 @@ MISSES = {
 
 def moves():
     region = template.load()
+    floor = limits()[1]
     found = []
     for name in cells.CELLS:
         circuit = cells.circuit(name)
@@ -24,7 +25,7 @@ def moves():
             cap = region.p_max_w if pmos else region.n_max_w
             for factor in (0.9, 1.1):
                 width = round(round(size.w * factor / 0.005) * 0.005, 3)
-                if WIDTH_FLOOR_UM <= width <= cap:
+                if floor <= width <= cap:
                     miss = MISSES.get((name, group, width))
                     marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
                     found.append(pytest.param(name, group, width, marks=marks, id=f"{name}-{group}-{width}"))

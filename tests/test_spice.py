@@ -166,3 +166,18 @@ def test_kit_and_jobs_settings(monkeypatch):
             spice.jobs()
     with pytest.raises(KeyError, match="nocorner"):
         spice.corner("nocorner")
+
+
+def test_corners_come_from_the_locked_specification(tmp_path):
+    assert spice.CORNERS["slow_1p08V_125C"] == spice.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+    (tmp_path / "none.toml").write_text('kind = "cells"\n')
+    with pytest.raises(spice.SpecificationError, match="names no corner"):
+        spice.read_corners(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text('[[corner]]\nname = "typ"\nprocess = \n')
+    with pytest.raises(spice.SpecificationError):
+        spice.read_corners(tmp_path / "garbled.toml")
+    (tmp_path / "short.toml").write_text('[[corner]]\nname = "typ"\nprocess = "tt"\n')
+    with pytest.raises(spice.SpecificationError):
+        spice.read_corners(tmp_path / "short.toml")
+    with pytest.raises(spice.SpecificationError):
+        spice.read_corners(tmp_path / "missing.toml")

@@ -11,7 +11,6 @@ def circuit() -> Circuit:
         inputs=["A0", "A1", "S"],
         outputs=["X"],
         function={"X": "((A0&!S)|(A1&S))"},
-        internal=["sb", "u", "v", "s1", "s2", "s3"],
         devices=[
             # select inverter
             Device("MPi", PMOS, "sb", "S", "VDD", "sel_p"),

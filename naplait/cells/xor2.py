@@ -11,7 +11,6 @@ def circuit() -> Circuit:
         inputs=["A", "B"],
         outputs=["X"],
         function={"X": "(A^B)"},
-        internal=["n1", "p1", "p2", "s1", "s2"],
         devices=[
             # NOR2 of the inputs
             Device("MP1", PMOS, "p1", "A", "VDD", "nor_p"),

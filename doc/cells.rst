@@ -192,6 +192,45 @@ as S falls with A0 high and A1 low), because it passes the select inverter.
 No row of the specification bounds it; row 19 of ``doc/design_review.rst``
 covers what it means for the SER8 array.
 
+Internal energy
+~~~~~~~~~~~~~~~
+
+Every arc is simulated one input edge at a time, from a settled state. The
+energy of an output edge is the charge drawn from VDD over the edge's
+window, less the standing (leakage) current at the end of the window over
+the same time, times VDD. On a rising output the load's C VDD^2 is taken
+off as well, because that is the charge C VDD that VDD delivers into the
+load. Half of it is stored on the load and half is burnt in the pull-up. A
+falling output empties the load into VSS and draws nothing from VDD for it,
+so nothing is taken off the fall. The ``rise_power`` and ``fall_power``
+tables therefore hold the cell's own energy on each edge, which hardly
+changes with load, and a power tool adds the load's share from the net's
+capacitance. signoff's arcs check compares each pin's rise plus fall with
+its own runs and cannot see energy moved from one edge to the other, so
+``tests/test_energy.py`` checks the split. It runs the two edges of
+npl_xor2_1's A arc (B low, 50 ps, 10 fF, typical corner) again in
+``naplait.energy`` with ngspice's own integration and a DC run for the
+leakage, and compares each edge with its table entry to 3 % or 0.3 fJ. The
+two entries lie 12 fJ apart and the load's C VDD^2 is 14.4 fJ there, so
+swapped edges or a C VDD^2 on the wrong edge fail. The same file requires
+every entry of both built libraries to change by less than a quarter of
+VDD^2 per unit of load. The steepest entry of the present libraries changes
+by 0.065 VDD^2, and an entry that held the load's energy would change by
+VDD^2.
+
+Some fall entries of npl_xor2_1 are negative (down to -2 fJ at the typical
+corner). When A rises with B high, X falls, and so does the NOR2's output n1,
+which draws nothing from VDD. Meanwhile the rising input pushes charge
+through the gate capacitance of the PMOS that A drives, whose sources and
+well sit on VDD, back into the supply. The edge deck of ``naplait.energy``
+for A rising with B high (50 ps, 10 fF, typical corner, on the extracted
+cell) shows 1.8 fC flowing into VDD in the first 150 ps of the edge, and
+1.2 fC net over the whole 3 ns window, while the input's source delivers
+10 fC. That
+energy is paid by the gate that drives A, whose load includes A's pin
+capacitance, so the cell's rise plus fall over a cycle stays positive (13 fJ
+for this arc).
+
 Flip-flops
 ----------
 

@@ -6,8 +6,14 @@ PYTHON := $(VENV)/bin/python
 NAPLAIT := $(PYTHON) -m naplait.cli
 CELLS := npl_xor2_1 npl_mux2_1
 TIMED := tools/timed
+TYPICAL := naplait_typ_1p20V_25C.lib
 
-.PHONY: library test built install views extracted characterised models pytest signoff clean
+# Schematics that extraction matches and the Liberty that the Verilog quotes; empty takes the
+# committed spice/ and lib/, which test and CI judge
+SCHEMATICS :=
+LIBERTY :=
+
+.PHONY: library test built install views extracted characterised merged models pytest signoff clean
 
 install: $(VENV)/.installed
 
@@ -22,27 +28,33 @@ views: install
 
 # each stage takes what the one before it left under build/; library and test run them in order
 extracted: install
-	$(NAPLAIT) extract $(CELLS)
+	$(NAPLAIT) extract $(if $(SCHEMATICS),--schematics $(SCHEMATICS)) $(CELLS)
 
 characterised: install
 	$(NAPLAIT) characterise $(CELLS)
 
+merged: install
+	$(NAPLAIT) merge $(CELLS)
+
 models: install
-	$(NAPLAIT) verilog $(CELLS)
+	$(NAPLAIT) verilog $(if $(LIBERTY),--liberty $(LIBERTY)) $(CELLS)
 
 # generation, extraction and characterisation, each stage timed
 built:
 	@rm -f build/stages.txt
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) generate $(MAKE) --no-print-directory views
-	$(TIMED) extract $(MAKE) --no-print-directory extracted
+	$(TIMED) extract $(MAKE) --no-print-directory extracted SCHEMATICS=$(SCHEMATICS)
 	$(TIMED) characterise $(MAKE) --no-print-directory characterised
 
-# the main job: views, extraction, Liberty and Verilog, copied over the committed files
+# The main job. Each layout is matched against the schematic just written from its circuit, the cells
+# left out of CELLS keep their committed Liberty, and nothing is copied over the committed views until
+# every stage has passed.
+library: SCHEMATICS = build/spice
 library: built
-	$(NAPLAIT) publish --views lef,spice,lib $(CELLS)
-	$(TIMED) verilog $(MAKE) --no-print-directory models
-	$(NAPLAIT) publish --views verilog $(CELLS)
+	$(TIMED) merge $(MAKE) --no-print-directory merged
+	$(TIMED) verilog $(MAKE) --no-print-directory models LIBERTY=build/lib/$(TYPICAL)
+	$(NAPLAIT) publish $(CELLS)
 
 pytest: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

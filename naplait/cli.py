@@ -1,4 +1,4 @@
-"""Command line: naplait generate | extract | characterise | verilog | publish."""
+"""Command line: naplait generate | extract | characterise | merge | verilog | publish."""
 
 from __future__ import annotations
 
@@ -33,8 +33,11 @@ def generate(args) -> None:
 def extract(args) -> None:
     if shutil.which("signoff") is None:
         raise SystemExit("naplait: the signoff command is not on PATH, so nothing can be extracted")
+    command = ["signoff", "extract", CONFIG]
+    if args.schematics:
+        command += ["-D", f"schematics={args.schematics}"]
     for name in _names(args.cells):
-        result = subprocess.run(["signoff", "extract", CONFIG, name], cwd=ROOT, capture_output=True, text=True)
+        result = subprocess.run([*command, name], cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(result.stdout)
         if result.returncode or not (ROOT / "build" / "extracted" / f"{name}.spice").is_file():
             sys.stderr.write(result.stderr)
@@ -48,9 +51,26 @@ def characterise(args) -> None:
     char.characterise_library(names, ROOT / "build" / "extracted", ROOT / "build" / "lib", areas)
 
 
+def merge(args) -> None:
+    from naplait import liberty
+    names = _names(args.cells)
+    merged = []
+    try:
+        for corner in spice.CORNERS:
+            built = ROOT / "build" / "lib" / f"naplait_{corner}.lib"
+            committed = ROOT / "lib" / f"naplait_{corner}.lib"
+            kept = liberty.load_library(committed) if set(cells.CELLS) - set(names) else None
+            merged.append((built, liberty.merge(liberty.load_library(built), kept, names, cells.CELLS)))
+    except liberty.LibertyError as error:
+        raise SystemExit(f"naplait: {error}") from None
+    for path, library in merged:
+        liberty.write_library(library, path)
+        print(f"{path.relative_to(ROOT)}: {', '.join(cell.name for cell in library.cells)}")
+
+
 def verilog(args) -> None:
     from naplait import verilog as vlog
-    vlog.write_models(_names(args.cells), ROOT / TYPICAL_LIB, ROOT / "build" / "verilog")
+    vlog.write_models(_names(args.cells), ROOT / args.liberty, ROOT / "build" / "verilog")
 
 
 VIEW_SUFFIX = {"lef": ".lef", "spice": ".spice", "verilog": ".v", "lib": ".lib"}
@@ -59,12 +79,16 @@ VIEW_SUFFIX = {"lef": ".lef", "spice": ".spice", "verilog": ".v", "lib": ".lib"}
 def publish(args) -> None:
     from naplait import generate as gen
     names = _names(args.cells)
-    changed = []
+    views = {}
     for folder in args.views.split(","):
         if folder not in VIEW_SUFFIX:
             raise SystemExit(f"naplait: no view folder {folder}; choose from {', '.join(VIEW_SUFFIX)}")
         files = [f"naplait_{corner}" for corner in spice.CORNERS] if folder == "lib" else names
-        changed += gen.publish(files, {folder: VIEW_SUFFIX[folder]})
+        views[folder] = (files, VIEW_SUFFIX[folder])
+    try:
+        changed = gen.publish(views)
+    except FileNotFoundError as error:
+        raise SystemExit(f"naplait: {error}; nothing is published") from None
     for path in changed:
         print(f"updated {path.relative_to(ROOT)}")
 
@@ -76,12 +100,17 @@ def main(argv: list[str] | None = None) -> int:
         ("generate", generate, "write GDS, LEF and schematic of each cell under build/"),
         ("extract", extract, "extract each cell with signoff extract"),
         ("characterise", characterise, "write Liberty for every corner under build/lib"),
+        ("merge", merge, "complete build/lib with the other cells from the committed Liberty"),
         ("verilog", verilog, "write the Verilog models under build/verilog"),
         ("publish", publish, "copy the built views over the committed ones"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="*")
         command.set_defaults(function=function)
+        if name == "extract":
+            command.add_argument("--schematics", help="folder of the schematics to match (default: the configuration's)")
+        if name == "verilog":
+            command.add_argument("--liberty", default=TYPICAL_LIB, help=f"typical Liberty of the delays (default {TYPICAL_LIB})")
         if name == "publish":
             command.add_argument("--views", default="lef,spice,lib,verilog")
     args = parser.parse_args(argv)

@@ -30,20 +30,21 @@ def width_nm(name: str) -> int:
     return layout.Geometry(cells.circuit(name), cells.sizing(name), plan, template.load()).width
 
 
-def publish(names: list[str], folders: dict[str, str], build: Path = ROOT / "build", root: Path = ROOT) -> list[Path]:
-    """Copies built views over the committed ones; returns the files that changed."""
+def publish(views: dict[str, tuple[list[str], str]], build: Path = ROOT / "build", root: Path = ROOT) -> list[Path]:
+    """Copies built views ({folder: (names, suffix)}) over the committed ones; returns the files that changed."""
+    pairs = [(build / folder / f"{name}{suffix}", root / folder / f"{name}{suffix}")
+             for folder, (names, suffix) in views.items() for name in names]
+    missing = [str(source) for source, _ in pairs if not source.is_file()]
+    if missing:
+        raise FileNotFoundError(f"no built view {', '.join(missing)}")
+
     changed = []
-    for folder, suffix in folders.items():
-        for name in names:
-            source = build / folder / f"{name}{suffix}"
-            target = root / folder / f"{name}{suffix}"
-            if not source.is_file():
-                raise FileNotFoundError(f"no built view {source}")
-            if target.is_file() and filecmp.cmp(source, target, shallow=False):
-                continue
-            target.parent.mkdir(parents=True, exist_ok=True)
-            temporary = target.with_name(f".{target.name}.tmp")
-            shutil.copyfile(source, temporary)
-            temporary.replace(target)
-            changed.append(target)
+    for source, target in pairs:
+        if target.is_file() and filecmp.cmp(source, target, shallow=False):
+            continue
+        target.parent.mkdir(parents=True, exist_ok=True)
+        temporary = target.with_name(f".{target.name}.tmp")
+        shutil.copyfile(source, temporary)
+        temporary.replace(target)
+        changed.append(target)
     return changed

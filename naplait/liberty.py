@@ -1,4 +1,4 @@
-"""Liberty: the function syntax, the writer of our libraries, and a reader for their tables."""
+"""Liberty: the function syntax, the writer of our libraries, and readers of their tables and of whole libraries."""
 
 from __future__ import annotations
 
@@ -296,7 +296,8 @@ def format_library(library: Library) -> str:
                 f"{indent}}}"]
 
     for cell in library.cells:
-        leakage = [watts for _, watts in cell.leakage]
+        # Average the printed values, not the measured ones, so that the file reads back to the same text
+        leakage = [float(number(watts)) for _, watts in cell.leakage]
         lines += [f"  cell ({cell.name}) {{",
                   f"    area : {number(cell.area)};",
                   f"    cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
@@ -504,3 +505,122 @@ def arc_tables(library: Group, cell: str, pin: str, related: str, kind: str) -> 
             raise LibertyError(f"{cell} {related}->{pin} when {timing.get('when', '1')}: {len(groups)} {kind} tables")
         found.append((timing.get("when", "1"), table(groups[0], library)))
     return found
+
+
+# Our libraries read back
+
+def _figure(group: Group, key: str, where: str) -> float:
+    text = group.get(key)
+    if text is None:
+        raise LibertyError(f"{where}: no {key}")
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {key} {text!r} is not a number") from None
+
+
+def _rows(group: Group, shape: tuple[int, int], where: str) -> list[list[float]]:
+    rows = group.attributes.get("values")
+    if not rows:
+        raise LibertyError(f"{where}: no values")
+    values = _floats(rows[0], where)
+    if len(values) != shape[0] * shape[1]:
+        raise LibertyError(f"{where}: {len(values)} values for a {shape[0]} by {shape[1]} grid")
+    return [values[at:at + shape[1]] for at in range(0, len(values), shape[1])]
+
+
+def _tables(group: Group, kinds: tuple[str, ...], shape: tuple[int, int], where: str) -> dict[str, list[list[float]]]:
+    tables = {}
+    for kind in kinds:
+        found = group.all(kind)
+        if len(found) != 1:
+            raise LibertyError(f"{where}: {len(found)} {kind} tables")
+        tables[kind] = _rows(found[0], shape, f"{where} {kind}")
+    return tables
+
+
+def _cell(group: Group, shape: tuple[int, int]) -> Cell:
+    where = f"cell {group.name}"
+    leakage = [(power.get("when", "1"), _figure(power, "value", f"{where} leakage_power"))
+               for power in group.all("leakage_power")]
+    inputs, outputs, arcs = {}, {}, []
+    for pin in group.all("pin"):
+        direction = pin.get("direction")
+        if direction == "input":
+            inputs[pin.name] = _figure(pin, "capacitance", f"{where} pin {pin.name}")
+            continue
+        if direction != "output":
+            raise LibertyError(f"{where} pin {pin.name}: direction {direction!r}")
+        if pin.get("function") is None:
+            raise LibertyError(f"{where} pin {pin.name}: no function")
+        outputs[pin.name] = pin.get("function")
+        timings, powers = pin.all("timing"), pin.all("internal_power")
+        if len(timings) != len(powers):
+            raise LibertyError(f"{where} pin {pin.name}: {len(timings)} timing and {len(powers)} internal_power groups")
+        powers = {(power.get("related_pin"), power.get("when", "1")): power for power in powers}
+        for timing in timings:
+            related, when = timing.get("related_pin"), timing.get("when", "1")
+            label = f"{where} {related}->{pin.name} when {when}"
+            if (related, when) not in powers:
+                raise LibertyError(f"{label}: no internal_power group")
+            arcs.append(Arc(pin.name, related, when, timing.get("timing_sense"),
+                            _tables(timing, TIMING_TABLES, shape, label),
+                            _tables(powers[related, when], ENERGY_TABLES, shape, label)))
+    return Cell(group.name, _figure(group, "area", where), inputs, outputs, leakage, arcs)
+
+
+def to_library(group: Group) -> Library:
+    """A library that our writer wrote, back as the dataclasses it was written from."""
+    conditions = group.all("operating_conditions")
+    if len(conditions) != 1:
+        raise LibertyError(f"library {group.name} has {len(conditions)} operating_conditions groups")
+    templates = group.all("lu_table_template")
+    if len(templates) != 1:
+        raise LibertyError(f"library {group.name} has {len(templates)} lu_table_template groups")
+    where = f"library {group.name}"
+    slews = _floats(templates[0].get("index_1") or "", f"{where} index_1")
+    loads = _floats(templates[0].get("index_2") or "", f"{where} index_2")
+    shape = (len(slews), len(loads))
+    return Library(group.name, conditions[0].name, _figure(conditions[0], "voltage", where),
+                   _figure(conditions[0], "temperature", where), slews, loads,
+                   [_cell(cell, shape) for cell in group.all("cell")])
+
+
+def load_library(path: Path) -> Library:
+    """Our Liberty file as dataclasses; one that the writer would not give back byte for byte raises."""
+    path = Path(path)
+    group = read_library(path)
+    try:
+        library = to_library(group)
+        again = format_library(library)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    if again != path.read_text():
+        raise LibertyError(f"{path} is not as naplait.liberty writes it, so its cells cannot be carried over unchanged")
+    return library
+
+
+def merge(rebuilt: Library, committed: Library | None, names: list[str], order: list[str]) -> Library:
+    """The whole library in the given order, the named cells from rebuilt and every other one from committed."""
+    unknown = sorted(set(names) - set(order))
+    if unknown:
+        raise LibertyError(f"{', '.join(unknown)} not in the library's cells {', '.join(order)}")
+    found = {cell.name: cell for cell in rebuilt.cells}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LibertyError(f"{rebuilt.name} does not hold the recharacterised {', '.join(missing)}")
+    kept = [name for name in order if name not in names]
+    if kept:
+        if committed is None:
+            raise LibertyError(f"no committed library to take {', '.join(kept)} from")
+        for key in ("name", "corner", "vdd", "temp", "slews", "loads"):
+            if getattr(committed, key) != getattr(rebuilt, key):
+                raise LibertyError(f"the committed {committed.name} has {key} {getattr(committed, key)!r} and the "
+                                   f"rebuilt one {getattr(rebuilt, key)!r}, so their cells cannot share a library")
+        committed_cells = {cell.name: cell for cell in committed.cells}
+        missing = [name for name in kept if name not in committed_cells]
+        if missing:
+            raise LibertyError(f"the committed {committed.name} has no {', '.join(missing)}; rebuild it as well")
+        found |= {name: committed_cells[name] for name in kept}
+    return Library(rebuilt.name, rebuilt.corner, rebuilt.vdd, rebuilt.temp, rebuilt.slews, rebuilt.loads,
+                   [found[name] for name in order])

@@ -44,9 +44,12 @@ On a fresh machine, from the project's root:
     make library    # installs what is missing, then generates, extracts, characterises and writes every view
     make test       # everything that CI runs: the build, pytest and `signoff run signoff/naplait.toml`
 
-`make library` writes the views under `build/` and copies them over the committed `lef/`, `spice/`,
-`lib/` and `verilog/`. `make test` only builds under `build/`, and sign-off then checks that the
-committed views equal the fresh ones. Each stage logs its wall time in `build/stages.txt`.
+`make library` writes the views under `build/`, matches each layout against the schematic it has just
+written, and copies the views over the committed `lef/`, `spice/`, `lib/` and `verilog/` only once every
+stage has passed. `make library CELLS=npl_xor2_1` rebuilds that cell alone, and the committed
+Liberty keeps every other cell as it was. `make test` only builds under `build/` and matches the layouts
+against the committed schematics, and sign-off then checks that the committed views equal the fresh
+ones. Each stage logs its wall time in `build/stages.txt`.
 
 The single steps are also at hand:
 

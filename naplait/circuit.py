@@ -53,6 +53,8 @@ class Circuit:
     outputs: list[str]
     function: dict[str, str]      # Liberty syntax, one entry per output
     devices: list[Device]
+    clocked_on: str | None = None   # a flip-flop's clock pin; its outputs' function is then IQ
+    next_state: str | None = None
 
     @property
     def ports(self) -> list[str]:

@@ -7,9 +7,11 @@ from naplait.circuit import SIZING_DIR, Circuit, Size, read_sizing
 MODULES = {
     "npl_xor2_1": "naplait.cells.xor2",
     "npl_mux2_1": "naplait.cells.mux2",
+    "npl_dff_tg_1": "naplait.cells.dff_tg",
 }
 
-CELLS = list(MODULES)
+# the cells of the built library; npl_dff_tg_1 joins once its layout and views exist
+CELLS = ["npl_xor2_1", "npl_mux2_1"]
 
 
 class UnknownCell(KeyError):

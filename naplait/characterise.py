@@ -8,6 +8,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -312,6 +313,8 @@ def jobs_for(names: list[str], netlist_dir: Path, corners: list[spice.Corner], s
     for corner in corners:
         for name in names:
             circuit = cells.circuit(name)
+            if circuit.clocked_on:
+                continue
             netlist = Path(netlist_dir) / f"{name}.spice"
             check_netlist(netlist, circuit)
             base = Path(sim_dir) / corner.name / name
@@ -352,10 +355,16 @@ def simulate(jobs: list[Job], workers: int | None = None, report=print) -> dict[
 
 
 def assemble(names: list[str], corner: spice.Corner, jobs: list[Job], outcome: dict[int, Measured],
-             areas: dict[str, float]) -> liberty.Library:
+             areas: dict[str, float], flops: dict[str, liberty.Cell] | None = None) -> liberty.Library:
+    from naplait import sequential
     library_cells = []
     for name in names:
         circuit = cells.circuit(name)
+        if circuit.clocked_on:
+            if not flops or name not in flops:
+                raise CharacterisationError(f"{name} at {corner.name} has no flip-flop figures")
+            library_cells.append(flops[name])
+            continue
         mine = [(job, outcome[at]) for at, job in enumerate(jobs) if job.corner == corner and job.circuit.name == name]
         leakage = next(measured.leakage for job, measured in mine if job.arc is None)
         capacitance = {pin: [] for pin in circuit.inputs}
@@ -391,7 +400,35 @@ def assemble(names: list[str], corner: spice.Corner, jobs: list[Job], outcome: d
             name, areas[name], {pin: sum(values) / len(values) for pin, values in capacitance.items()},
             dict(circuit.function), leakage, arcs))
     return liberty.Library(f"naplait_{corner.name}", corner.name, corner.vdd, corner.temp,
-                           list(SLEWS), list(LOADS), library_cells)
+                           list(SLEWS), list(LOADS), library_cells,
+                           list(sequential.CONSTRAINT_SLEWS), list(sequential.WIDTH_SLEWS))
+
+
+def characterise_flops(names: list[str], netlist_dir: Path, corners: list[spice.Corner], sim_dir: Path,
+                       workers: int | None, areas: dict[str, float]) -> dict[tuple[str, str], liberty.Cell]:
+    """Each flip-flop's searches and decks on one pool, the long search chains first."""
+    from naplait import sequential
+    runs, work = {}, []
+    for corner in corners:
+        for name in names:
+            circuit = cells.circuit(name)
+            netlist = Path(netlist_dir) / f"{name}.spice"
+            check_netlist(netlist, circuit)
+            runs[name, corner.name] = sequential.FlopRuns()
+            work += sequential.tasks(circuit, corner, netlist, Path(sim_dir) / corner.name / name, runs[name, corner.name])
+    if not work:
+        return {}
+    work.sort(key=lambda task: 0 if task.__name__ == "chain" else 1)
+    with ThreadPoolExecutor(max_workers=workers or spice.jobs()) as pool:
+        futures = [pool.submit(task) for task in work]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and future.exception():
+                for other in futures:
+                    other.cancel()
+                raise future.exception()
+    return {(name, corner_name): sequential.cell(cells.circuit(name), spice.corner(corner_name), found, areas[name])
+            for (name, corner_name), found in runs.items()}
 
 
 def library_path(out_dir: Path, corner_name: str) -> Path:
@@ -414,15 +451,18 @@ def characterise_library(names: list[str], netlist_dir: Path, out_dir: Path, are
     sim_dir = Path(sim_dir) if sim_dir else ROOT / "build" / "sim" / "characterise"
 
     began = time.monotonic()
+    flops = characterise_flops([name for name in names if cells.circuit(name).clocked_on], netlist_dir, corners,
+                               sim_dir, workers, areas)
     jobs = jobs_for(names, netlist_dir, corners, sim_dir)
     outcome = simulate(jobs, workers, report)
-    report(f"characterise: {len(jobs)} decks at {len(corners)} corners on {workers or spice.jobs()} workers "
-           f"in {time.monotonic() - began:.1f} s")
+    report(f"characterise: {len(jobs)} decks and {len(flops)} flip-flop corners at {len(corners)} corners on "
+           f"{workers or spice.jobs()} workers in {time.monotonic() - began:.1f} s")
 
     began = time.monotonic()
     written = []
     for corner in corners:
-        library = assemble(names, corner, jobs, outcome, areas)
+        library = assemble(names, corner, jobs, outcome, areas,
+                           {name: flop for (name, corner_name), flop in flops.items() if corner_name == corner.name})
         path = library_path(out_dir, corner.name)
         liberty.write_library(library, path)
         written.append(path)

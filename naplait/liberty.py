@@ -141,9 +141,22 @@ class Arc:
     pin: str
     related: str
     when: str
-    sense: str                        # positive_unate or negative_unate
+    sense: str                        # positive_unate, negative_unate, or non_unate from a clock
     tables: dict[str, list[list[float]]]   # cell_rise cell_fall rise_transition fall_transition, in ns
     energy: dict[str, list[list[float]]]   # rise_power fall_power, in pJ
+    kind: str = "combinational"       # or rising_edge, from a flip-flop's clock
+
+
+@dataclass
+class Flop:
+    """What a rising-edge D flip-flop adds to its cell."""
+    clock: str
+    data: str
+    setup: dict[str, list[list[float]]]        # by D edge: rows of data slew, columns of clock slew, ns
+    hold: dict[str, list[list[float]]]
+    width: dict[str, list[float]]              # high, low: least CLK pulse by clock slew, ns
+    clock_energy: dict[str, dict[str, list[float]]]   # by when: rise, fall of CLK with Q still, by clock slew, pJ
+    data_energy: dict[str, dict[str, list[float]]]    # by when: rise, fall of D, by data slew, pJ
 
 
 @dataclass
@@ -154,6 +167,7 @@ class Cell:
     outputs: dict[str, str]           # function
     leakage: list[tuple[str, float]]  # (when, pW)
     arcs: list[Arc] = field(default_factory=list)
+    flop: Flop | None = None
 
 
 @dataclass
@@ -165,11 +179,14 @@ class Library:
     slews: list[float]                # ns
     loads: list[float]                # pF
     cells: list[Cell]
+    constraint_slews: list[float] = field(default_factory=list)   # ns, set-up and hold grid
+    width_slews: list[float] = field(default_factory=list)        # ns, pulse-width grid
 
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
-SENSES = ("positive_unate", "negative_unate")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+ARC_KINDS = ("combinational", "rising_edge")
 
 
 def number(value: float) -> str:
@@ -205,18 +222,23 @@ def check(library: Library) -> None:
         for when, watts in cell.leakage:
             number(watts)
             parse_function(when)
+        known = set(cell.inputs) | ({"IQ", "IQN"} if cell.flop else set())
         for pin, function in cell.outputs.items():
-            unknown = pins_of(parse_function(function)) - set(cell.inputs)
+            unknown = pins_of(parse_function(function)) - known
             if unknown:
                 raise LibertyError(f"{where}: function of {pin} names {', '.join(sorted(unknown))}")
             if not any(arc.pin == pin for arc in cell.arcs):
                 raise LibertyError(f"{where}: output {pin} has no timing arc")
+        if cell.flop:
+            _check_flop(library, cell, where)
         for arc in cell.arcs:
             label = f"{where} {arc.related}->{arc.pin} when {arc.when}"
             if arc.pin not in cell.outputs or arc.related not in cell.inputs:
                 raise LibertyError(f"{label}: unknown pin")
-            if arc.sense not in SENSES:
+            if arc.sense not in SENSES or (arc.sense == "non_unate") != (arc.kind == "rising_edge"):
                 raise LibertyError(f"{label}: timing sense {arc.sense!r}")
+            if arc.kind not in ARC_KINDS or (arc.kind == "rising_edge") != (cell.flop is not None and arc.related == cell.flop.clock):
+                raise LibertyError(f"{label}: timing type {arc.kind!r}")
             for kind, tables in (("timing", arc.tables), ("energy", arc.energy)):
                 names = TIMING_TABLES if kind == "timing" else ENERGY_TABLES
                 for table_name in names:
@@ -232,6 +254,46 @@ def check(library: Library) -> None:
                             raise LibertyError(f"{label}: {table_name}: {error}") from None
                     if table_name.endswith("transition") and min(values.flat) <= 0:
                         raise LibertyError(f"{label}: {table_name} holds a slew of zero or less")
+
+
+def _check_values(label: str, values, shape: tuple[int, ...]) -> None:
+    values = np.array(values, dtype=object)
+    if values.shape != shape:
+        raise LibertyError(f"{label} is {values.shape}, not {shape}")
+    for value in values.flat:
+        try:
+            number(value)
+        except LibertyError as error:
+            raise LibertyError(f"{label}: {error}") from None
+
+
+def _check_flop(library: Library, cell: Cell, where: str) -> None:
+    flop = cell.flop
+    _check_grid("constraint slew", library.constraint_slews)
+    _check_grid("width slew", library.width_slews)
+    if {flop.clock, flop.data} - set(cell.inputs):
+        raise LibertyError(f"{where}: flip-flop pins {flop.clock} and {flop.data} are not both inputs")
+    square = (len(library.constraint_slews),) * 2
+    for name, tables in (("setup", flop.setup), ("hold", flop.hold)):
+        if set(tables) != {"rise", "fall"}:
+            raise LibertyError(f"{where}: {name} needs rise and fall tables")
+        for edge, values in tables.items():
+            _check_values(f"{where} {name} {edge}", values, square)
+    if set(flop.width) != {"high", "low"}:
+        raise LibertyError(f"{where}: pulse widths need high and low")
+    for edge, values in flop.width.items():
+        _check_values(f"{where} width {edge}", values, (len(library.width_slews),))
+        if min(values) <= 0:
+            raise LibertyError(f"{where}: a pulse width of zero or less")
+    for name, groups in (("clock", flop.clock_energy), ("data", flop.data_energy)):
+        if not groups:
+            raise LibertyError(f"{where}: no {name} pin energy")
+        for when, edges in groups.items():
+            parse_function(when)
+            if set(edges) != {"rise", "fall"}:
+                raise LibertyError(f"{where}: {name} energy when {when} needs rise and fall")
+            for edge, values in edges.items():
+                _check_values(f"{where} {name} energy when {when} {edge}", values, (len(library.slews),))
 
 
 def format_library(library: Library) -> str:
@@ -283,6 +345,59 @@ def format_library(library: Library) -> str:
         f'    index_2 ("{loads}");',
         "  }",
     ]
+    constraints = ", ".join(number(value) for value in library.constraint_slews)
+    widths = ", ".join(number(value) for value in library.width_slews)
+    square = f"{len(library.constraint_slews)}x{len(library.constraint_slews)}"
+    if library.constraint_slews:
+        lines += [f"  lu_table_template (constraint_{square}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{constraints}");',
+                  f'    index_2 ("{constraints}");',
+                  "  }"]
+    if library.width_slews:
+        lines += [f"  lu_table_template (width_{len(library.width_slews)}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  f'    index_1 ("{widths}");',
+                  "  }",
+                  f"  power_lut_template (passive_{len(library.slews)}) {{",
+                  "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{slews}");',
+                  "  }"]
+
+    def row(indent: str, kind: str, template: str, index: str, values: list[float]) -> list[str]:
+        return [f"{indent}{kind} ({template}) {{", f'{indent}  index_1 ("{index}");',
+                f'{indent}  values ("{", ".join(number(value) for value in values)}");', f"{indent}}}"]
+
+    def grid(indent: str, kind: str, template: str, index: str, values: list[list[float]]) -> list[str]:
+        rows = [", ".join(number(value) for value in line) for line in values]
+        body = [f'{indent}    "{line}"' + (", \\" if at < len(rows) - 1 else " \\") for at, line in enumerate(rows)]
+        return [f"{indent}{kind} ({template}) {{", f'{indent}  index_1 ("{index}");', f'{indent}  index_2 ("{index}");',
+                f"{indent}  values ( \\", *[f"  {line}" for line in body], f"{indent}  );", f"{indent}}}"]
+
+    def flop_pin(cell: Cell, pin: str) -> list[str]:
+        flop = cell.flop
+        found = []
+        if pin == flop.data:
+            found.append("      nextstate_type : data;")
+            for kind, tables in (("setup_rising", flop.setup), ("hold_rising", flop.hold)):
+                found += ["      timing () {", f'        related_pin : "{flop.clock}";', f"        timing_type : {kind};"]
+                for edge in ("rise", "fall"):
+                    found += grid("        ", f"{edge}_constraint", f"constraint_{square}", constraints, tables[edge])
+                found.append("      }")
+            groups = flop.data_energy
+        else:
+            found += ["      timing () {", f'        related_pin : "{flop.clock}";', "        timing_type : min_pulse_width;"]
+            for edge, level in (("rise", "high"), ("fall", "low")):
+                found += row("        ", f"{edge}_constraint", f"width_{len(library.width_slews)}", widths, flop.width[level])
+            found.append("      }")
+            groups = flop.clock_energy
+        for when, edges in groups.items():
+            found += ["      internal_power () {", f'        when : "{when}";']
+            for edge in ("rise", "fall"):
+                found += row("        ", f"{edge}_power", f"passive_{len(library.slews)}", slews, edges[edge])
+            found.append("      }")
+        return found
 
     def table(indent: str, kind: str, template: str, values: list[list[float]]) -> list[str]:
         rows = [", ".join(number(value) for value in row) for row in values]
@@ -303,19 +418,31 @@ def format_library(library: Library) -> str:
                   f"    cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
         for when, watts in cell.leakage:
             lines += ["    leakage_power () {", f"      value : {number(watts)};", f'      when : "{when}";', "    }"]
+        if cell.flop:
+            lines += ["    ff (IQ,IQN) {", f'      clocked_on : "{cell.flop.clock}";', f'      next_state : "{cell.flop.data}";', "    }"]
         for pin, farads in cell.inputs.items():
-            lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number(farads)};", "    }"]
+            lines += [f"    pin ({pin}) {{", "      direction : input;"]
+            if cell.flop and pin == cell.flop.clock:
+                lines.append("      clock : true;")
+            lines.append(f"      capacitance : {number(farads)};")
+            if cell.flop:
+                lines += flop_pin(cell, pin)
+            lines.append("    }")
         for pin, function in cell.outputs.items():
             lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
                       f"      max_capacitance : {number(library.loads[-1])};"]
             for arc in (arc for arc in cell.arcs if arc.pin == pin):
                 lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
-                          "        timing_type : combinational;", f'        when : "{arc.when}";']
+                          f"        timing_type : {arc.kind};"]
+                if arc.kind == "combinational":
+                    lines.append(f'        when : "{arc.when}";')
                 for kind in TIMING_TABLES:
                     lines += table("        ", kind, f"delay_{size}", arc.tables[kind])
                 lines.append("      }")
             for arc in (arc for arc in cell.arcs if arc.pin == pin):
-                lines += ["      internal_power () {", f'        related_pin : "{arc.related}";', f'        when : "{arc.when}";']
+                lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+                if arc.kind == "combinational":
+                    lines.append(f'        when : "{arc.when}";')
                 for kind in ENERGY_TABLES:
                     lines += table("        ", kind, f"energy_{size}", arc.energy[kind])
                 lines.append("      }")
@@ -539,7 +666,54 @@ def _tables(group: Group, kinds: tuple[str, ...], shape: tuple[int, int], where:
     return tables
 
 
-def _cell(group: Group, shape: tuple[int, int]) -> Cell:
+def _values(group: Group, where: str) -> list[float]:
+    rows = group.attributes.get("values")
+    if not rows:
+        raise LibertyError(f"{where}: no values")
+    return _floats(rows[0], where)
+
+
+def _one(group: Group, kind: str, where: str) -> Group:
+    found = group.all(kind)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} {kind} groups")
+    return found[0]
+
+
+def _flop(group: Group, inputs: list[Group], square: int, widths: int, slews: int) -> Flop:
+    where = f"cell {group.name}"
+    ff = _one(group, "ff", where)
+    clock, data = ff.get("clocked_on"), ff.get("next_state")
+    pins = {pin.name: pin for pin in inputs}
+    if clock not in pins or data not in pins:
+        raise LibertyError(f"{where}: ff names pins {clock} and {data}, which are not both inputs")
+
+    def constraint(kind: str) -> dict[str, list[list[float]]]:
+        timing = [t for t in pins[data].all("timing") if t.get("timing_type") == kind]
+        if len(timing) != 1:
+            raise LibertyError(f"{where} pin {data}: {len(timing)} {kind} groups")
+        return {edge: _rows(_one(timing[0], f"{edge}_constraint", where), (square, square), f"{where} {kind}")
+                for edge in ("rise", "fall")}
+
+    def energy(pin: str) -> dict[str, dict[str, list[float]]]:
+        found = {}
+        for power in pins[pin].all("internal_power"):
+            label = f"{where} pin {pin} when {power.get('when')}"
+            found[power.get("when")] = {edge: _values(_one(power, f"{edge}_power", label), label) for edge in ("rise", "fall")}
+            if any(len(values) != slews for values in found[power.get("when")].values()):
+                raise LibertyError(f"{label}: not {slews} values")
+        return found
+
+    width = [t for t in pins[clock].all("timing") if t.get("timing_type") == "min_pulse_width"]
+    if len(width) != 1:
+        raise LibertyError(f"{where} pin {clock}: {len(width)} min_pulse_width groups")
+    pulses = {level: _values(_one(width[0], f"{edge}_constraint", where), where) for edge, level in (("rise", "high"), ("fall", "low"))}
+    if any(len(values) != widths for values in pulses.values()):
+        raise LibertyError(f"{where}: pulse widths are not {widths} values")
+    return Flop(clock, data, constraint("setup_rising"), constraint("hold_rising"), pulses, energy(clock), energy(data))
+
+
+def _cell(group: Group, shape: tuple[int, int], square: int, widths: int) -> Cell:
     where = f"cell {group.name}"
     leakage = [(power.get("when", "1"), _figure(power, "value", f"{where} leakage_power"))
                for power in group.all("leakage_power")]
@@ -565,25 +739,32 @@ def _cell(group: Group, shape: tuple[int, int]) -> Cell:
                 raise LibertyError(f"{label}: no internal_power group")
             arcs.append(Arc(pin.name, related, when, timing.get("timing_sense"),
                             _tables(timing, TIMING_TABLES, shape, label),
-                            _tables(powers[related, when], ENERGY_TABLES, shape, label)))
-    return Cell(group.name, _figure(group, "area", where), inputs, outputs, leakage, arcs)
+                            _tables(powers[related, when], ENERGY_TABLES, shape, label),
+                            timing.get("timing_type", "combinational")))
+    flop = _flop(group, [pin for pin in group.all("pin") if pin.get("direction") == "input"], square, widths, shape[0]) \
+        if group.all("ff") else None
+    return Cell(group.name, _figure(group, "area", where), inputs, outputs, leakage, arcs, flop)
 
 
 def to_library(group: Group) -> Library:
     """A library that our writer wrote, back as the dataclasses it was written from."""
-    conditions = group.all("operating_conditions")
-    if len(conditions) != 1:
-        raise LibertyError(f"library {group.name} has {len(conditions)} operating_conditions groups")
-    templates = group.all("lu_table_template")
-    if len(templates) != 1:
-        raise LibertyError(f"library {group.name} has {len(templates)} lu_table_template groups")
     where = f"library {group.name}"
-    slews = _floats(templates[0].get("index_1") or "", f"{where} index_1")
-    loads = _floats(templates[0].get("index_2") or "", f"{where} index_2")
+    conditions = _one(group, "operating_conditions", where)
+    templates = {template.name: template for template in group.all("lu_table_template")}
+    delay = [template for name, template in templates.items() if name.startswith("delay_")]
+    if len(delay) != 1:
+        raise LibertyError(f"{where} has {len(delay)} delay templates")
+    slews = _floats(delay[0].get("index_1") or "", f"{where} index_1")
+    loads = _floats(delay[0].get("index_2") or "", f"{where} index_2")
+    constraint = [template for name, template in templates.items() if name.startswith("constraint_")]
+    width = [template for name, template in templates.items() if name.startswith("width_")]
+    constraint_slews = _floats(constraint[0].get("index_1") or "", where) if constraint else []
+    width_slews = _floats(width[0].get("index_1") or "", where) if width else []
     shape = (len(slews), len(loads))
-    return Library(group.name, conditions[0].name, _figure(conditions[0], "voltage", where),
-                   _figure(conditions[0], "temperature", where), slews, loads,
-                   [_cell(cell, shape) for cell in group.all("cell")])
+    return Library(group.name, conditions.name, _figure(conditions, "voltage", where),
+                   _figure(conditions, "temperature", where), slews, loads,
+                   [_cell(cell, shape, len(constraint_slews), len(width_slews)) for cell in group.all("cell")],
+                   constraint_slews, width_slews)
 
 
 def load_library(path: Path) -> Library:
@@ -613,7 +794,7 @@ def merge(rebuilt: Library, committed: Library | None, names: list[str], order: 
     if kept:
         if committed is None:
             raise LibertyError(f"no committed library to take {', '.join(kept)} from")
-        for key in ("name", "corner", "vdd", "temp", "slews", "loads"):
+        for key in ("name", "corner", "vdd", "temp", "slews", "loads", "constraint_slews", "width_slews"):
             if getattr(committed, key) != getattr(rebuilt, key):
                 raise LibertyError(f"the committed {committed.name} has {key} {getattr(committed, key)!r} and the "
                                    f"rebuilt one {getattr(rebuilt, key)!r}, so their cells cannot share a library")
@@ -623,4 +804,30 @@ def merge(rebuilt: Library, committed: Library | None, names: list[str], order: 
             raise LibertyError(f"the committed {committed.name} has no {', '.join(missing)}; rebuild it as well")
         found |= {name: committed_cells[name] for name in kept}
     return Library(rebuilt.name, rebuilt.corner, rebuilt.vdd, rebuilt.temp, rebuilt.slews, rebuilt.loads,
-                   [found[name] for name in order])
+                   [found[name] for name in order], rebuilt.constraint_slews, rebuilt.width_slews)
+
+
+def constraint_tables(library: Group, cell: str, pin: str, kind: str) -> dict[str, Table]:
+    """{"rise": table, "fall": table} of a constraint timing group (setup_rising, hold_rising, min_pulse_width);
+    a table's slews are the constrained pin's and its loads the related pin's (one column for a pulse width)."""
+    groups = [timing for timing in library.one("cell", cell).one("pin", pin).all("timing")
+              if timing.get("timing_type") == kind]
+    if len(groups) != 1:
+        raise LibertyError(f"{cell} pin {pin}: {len(groups)} {kind} groups")
+    found = {}
+    for edge in ("rise", "fall"):
+        entries = groups[0].all(f"{edge}_constraint")
+        if len(entries) != 1:
+            raise LibertyError(f"{cell} pin {pin} {kind}: {len(entries)} {edge}_constraint tables")
+        entry = entries[0]
+        where = f"{cell} pin {pin} {kind} {edge}_constraint"
+        template = next((other for other in library.groups if other.kind == "lu_table_template" and other.name == entry.name), None)
+        if template is None:
+            raise LibertyError(f"{where}: no template {entry.name}")
+        first = _floats(entry.get("index_1") or template.get("index_1") or "", where)
+        second = _floats(entry.get("index_2") or template.get("index_2") or "", where) if template.get("variable_2") else [0.0]
+        values = np.array(_floats((entry.attributes.get("values") or [""])[0], where))
+        if values.size != len(first) * len(second) or not values.size:
+            raise LibertyError(f"{where}: {values.size} values for a {len(first)} by {len(second)} grid")
+        found[edge] = Table(np.array(first), np.array(second), values.reshape(len(first), len(second)))
+    return found

@@ -13,7 +13,7 @@ TYPICAL := naplait_typ_1p20V_25C.lib
 SCHEMATICS :=
 LIBERTY :=
 
-.PHONY: library test built install views extracted characterised merged models pytest signoff clean
+.PHONY: library test built install views extracted characterised merged models block pytest signoff clean
 
 install: $(VENV)/.installed
 
@@ -56,20 +56,37 @@ library: built
 	$(TIMED) verilog $(MAKE) --no-print-directory models LIBERTY=build/lib/$(TYPICAL)
 	$(NAPLAIT) publish $(CELLS)
 
+# The routed block, from scratch on every run, with the flow's output in build/block/flow.log.
+# Yosys's abc hangs when TERM is unset and the temporary folder's path is long, so the flow gets a
+# short relative one. Idle OpenMP threads sleep instead of spinning, because spinning threads stalled
+# global placement for over a minute while other jobs shared the cores.
+BLOCK := build/block
+block:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the flow folder of the flow scripts"; exit 1; }
+	$(BASE_PYTHON) flow/netlist.py --check
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)/tmp
+	TMPDIR=$(BLOCK)/tmp OMP_WAIT_POLICY=PASSIVE \
+	NAPLAIT_RUN="make block, NUM_CORES=$$(nproc), $$(git describe --always --dirty 2>/dev/null), $$(date)" \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$(BLOCK) \
+		NUM_CORES=$$(nproc) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	awk '/^Log .*Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(BLOCK)/flow.log
+
 pytest: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	signoff run signoff/naplait.toml
 
-# everything that CI runs; pytest and sign-off both run, and either failing fails the target
+# everything that CI runs; the block, pytest and sign-off all run, and any failing fails the target
 test: built
 	$(TIMED) verilog $(MAKE) --no-print-directory models
 	@status=0; \
+	$(TIMED) block $(MAKE) --no-print-directory block || status=1; \
 	$(TIMED) pytest $(MAKE) --no-print-directory pytest || status=1; \
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff || status=1; \
 	cat build/stages.txt; \
 	exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff
+	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff build/block

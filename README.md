@@ -20,13 +20,13 @@ the slow corner, and written out as Liberty and Verilog.
 The delays are the worst data arc at a 50 ps input slew into 10 fF at ss, 1.08 V and 125 C, which the
 specification bounds at 180 ps. Ours come from `signoff sim` on the extracted cells, the kit's from
 `benches/cases/kit_cells.sh` on the kit's schematic netlists. Both cells pass drc, abutment, lvs, pex,
-lef, original, logic, liberty, arcs and rebuilt, and their delay rows at both corners; the routed check
-waits for the routed block. npl_mux2_1 has the kit cell's width. npl_xor2_1 is two sites wider than
-the kit's cell, whose form misses the 180 ps row, so its area goal stays open.
+lef, original, logic, liberty, arcs and rebuilt, and their delay rows at both corners, and the routed
+block of `doc/block.rst` passes the routed check. npl_mux2_1 has the kit cell's width. npl_xor2_1 is
+two sites wider than the kit's cell, whose form misses the 180 ps row, so its area goal stays open.
 
-The flip-flops, the clocked SR latch, the drive-2 cells, tap and fill, the demonstrator arrays and the
-routed block are not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes the
-circuits, and `doc/design_review.rst` the review of the plan.
+The flip-flops, the clocked SR latch, the drive-2 cells, tap and fill and the demonstrator arrays are
+not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes the circuits, and
+`doc/design_review.rst` the review of the plan.
 
 ## Tools
 
@@ -42,7 +42,7 @@ failed is listed in `signoff/pending`.
 On a fresh machine, from the project's root:
 
     make library    # installs what is missing, then generates, extracts, characterises and writes every view
-    make test       # everything that CI runs: the build, pytest and `signoff run signoff/naplait.toml`
+    make test       # everything that CI runs: the build, the routed block, pytest and `signoff run signoff/naplait.toml`
 
 `make library` writes the views under `build/`, matches each layout against the schematic it has just
 written, and copies the views over the committed `lef/`, `spice/`, `lib/` and `verilog/` only once every
@@ -55,6 +55,7 @@ The single steps are also at hand:
 
     build/venv/bin/python -m naplait.cli generate npl_xor2_1
     build/venv/bin/python -m naplait.cli extract npl_xor2_1
+    make block      # places and routes the block of flow/ under build/block
     signoff run signoff/naplait.toml --only drawn
 
 ## Layout of the repository
@@ -64,6 +65,7 @@ The single steps are also at hand:
 | naplait/ | the package: rule table, template, layout engine, cells, views, ngspice runner, characterisation |
 | sizing/ | one TOML file per cell |
 | lef/, lib/, spice/, verilog/ | the generated views, committed and held to fresh builds by sign-off |
+| flow/ | the routed block: flow configuration, scripts, netlist generator and its netlist |
 | benches/ | ngspice decks for sign-off's spec rows |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (patches) |

@@ -174,7 +174,7 @@ def test_committed_liberty_reads_back_byte_for_byte(name):
 
 def _cut_short(path: Path) -> None:
     text = path.read_text()
-    path.write_text(text[:len(text) // 2])
+    path.write_text(text[:text.index("\n", len(text) // 2) + 1])
 
 
 def _hand_edited(path: Path) -> None:

@@ -9,8 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "flow" / "naplait_block.v"
 
-# The kit's flip-flop stands in until npl_dff_tg_1 is drawn, and then this name is the swap.
-FLIP_FLOP = "sg13g2_dfrbpq_1"
+FLIP_FLOP = "npl_dff_tg_1"
 
 XOR2 = "npl_xor2_1"
 MUX2 = "npl_mux2_1"

@@ -1,7 +1,11 @@
-"""Checks of the Liberty's internal energies: their change with load, and each edge against its own run."""
+"""Energy figures: checks of the Liberty's internal energies, and a flip-flop's supply energy per bit."""
 
 from __future__ import annotations
 
+import argparse
+import os
+import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +44,12 @@ class Slope:
                 f"{self.volts2:+.3f} V2 from {self.loads[0]:g} to {self.loads[1]:g} pF")
 
 
+def _by_slew_alone(entry: liberty.Group, library: liberty.Group) -> bool:
+    """An input pin's table, which no output load indexes."""
+    template = next((other for other in library.groups if other.kind.endswith("_template") and other.name == entry.name), None)
+    return template is not None and template.get("variable_2") is None and entry.get("index_2") is None
+
+
 def load_slopes(library: liberty.Group, share: float = SLOPE_SHARE) -> list[Slope]:
     """Every step between neighbouring loads whose energy changes by more than share of VDD^2 per unit of load,
     steepest first. A library with no voltage or no internal energy raises, since nothing could be judged."""
@@ -57,6 +67,8 @@ def load_slopes(library: liberty.Group, share: float = SLOPE_SHARE) -> list[Slop
             for group in pin.all("internal_power"):
                 for kind in liberty.ENERGY_TABLES:
                     for entry in group.all(kind):
+                        if _by_slew_alone(entry, library):
+                            continue
                         grid = liberty.table(entry, library)
                         tables += 1
                         steps = np.diff(grid.values, axis=1) / np.diff(grid.loads)
@@ -135,3 +147,285 @@ def arc_energies(circuit: Circuit, corner: spice.Corner, netlist: Path, related:
     if set(found) != {"rise", "fall"}:
         raise EnergyError(f"{circuit.name}: both input edges moved the output the same way")
     return found
+
+
+# Energy per bit of a flip-flop
+
+CLOCK_HZ = 1.5e9
+BIT_LOAD = 10e-15            # F on Q
+BIT_SLEW = 50e-12            # s, 20 % to 80 %, at the drivers' inputs
+BIT_LEAD = 200e-12           # s, to the first clock edge
+BIT_MAX_STEP = 10e-12
+SETTLE_CYCLES = 8
+PRBS7_CYCLES = 127           # one whole period of the sequence
+PRBS7_SEED = 0b1111111
+DRIVER = "sg13g2_inv_1"
+
+# A Q sample further than this share of VDD from its rail is a wrong bit
+BIT_MARGIN = 0.1
+
+BIT_TABLE = "bits.txt"
+BIT_PROBES = ("v(q)", "i(vsupply)", "i(vcell)", "i(vclock)", "i(vdata)", "i(vclockpin)", "i(vdatapin)")
+
+
+def prbs7(count: int, seed: int = PRBS7_SEED) -> list[int]:
+    """count bits of x^7 + x^6 + 1: each bit is the XOR of the bits 6 and 7 places before it. Bit n of the
+    seed stands n + 1 places before the first bit."""
+    if not 0 < seed < 1 << 7:
+        raise ValueError(f"seed {seed} is not a non-zero 7-bit number")
+    history = [(seed >> n) & 1 for n in range(7)]
+    bits = []
+    for _ in range(count):
+        bit = history[5] ^ history[6]
+        bits.append(bit)
+        history = [bit, *history[:6]]
+    return bits
+
+
+def kit_cells(kit: str = spice.KIT) -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.KitError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(root) / kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise spice.KitError(f"kit file {path} is missing")
+    return path
+
+
+def subckt_ports(path: Path, cell: str) -> list[str]:
+    path = Path(path)
+    if not path.is_file():
+        raise EnergyError(f"no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise EnergyError(f"{path} defines no subcircuit {cell}")
+
+
+@dataclass(frozen=True)
+class BitPlan:
+    """D holds bits[k] from a quarter period after clock edge k to the same point after edge k + 1, so edge
+    k + 1 captures bits[k] (and edge 0 bits[0]). The window covers whole cycles from an eighth of a period
+    before edge skip, where the clock is low and D has settled."""
+    bits: tuple[int, ...]
+    skip: int
+    period: float = 1 / CLOCK_HZ
+    ramp: float = BIT_SLEW / 0.6
+    lead: float = BIT_LEAD
+
+    def __post_init__(self):
+        if self.skip < 1 or self.cycles < 1:
+            raise ValueError(f"{len(self.bits)} bits leave no whole cycle after skipping {self.skip}")
+
+    @property
+    def cycles(self) -> int:
+        return len(self.bits) - self.skip
+
+    def edge(self, k: int) -> float:
+        return self.lead + k * self.period
+
+    @property
+    def window(self) -> tuple[float, float]:
+        return self.edge(self.skip) - self.period / 8, self.edge(len(self.bits)) - self.period / 8
+
+    @property
+    def transitions(self) -> int:
+        """D's edges inside the window."""
+        return sum(self.bits[k] != self.bits[k - 1] for k in range(self.skip, len(self.bits)))
+
+    def rises(self, pin: str) -> list[float]:
+        """50 % points of the rising edges of CLK or D inside the window."""
+        cycles = range(self.skip, len(self.bits))
+        if pin == "CLK":
+            return [self.edge(k) for k in cycles]
+        return [self.edge(k) + self.period / 4 for k in cycles if self.bits[k] > self.bits[k - 1]]
+
+    def samples(self) -> list[tuple[float, int]]:
+        """(moment, bit) of Q at each clock edge's 50 % point in the run, just before that edge moves it."""
+        return [(self.edge(m), self.bits[max(m - 2, 0)]) for m in range(1, len(self.bits))]
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    pairs = [f"{moment:.9g} {level:.6g}" for moment, level in points]
+    rows = [" ".join(pairs[at:at + 4]) for at in range(0, len(pairs), 4)]
+    return "\n+ ".join(rows)
+
+
+def bit_deck(cell: str, corner: spice.Corner, netlist: Path, plan: BitPlan, ties: dict[str, int],
+             driver: str, driver_netlist: Path, load: float = BIT_LOAD) -> str:
+    """The cell with CLK and D from two drivers on one measured supply, each part behind its own ammeter,
+    and an ammeter between each driver and its pin."""
+    nodes = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd_cell", "VSS": "vss"}
+    ties = {name.upper(): level for name, level in ties.items()}
+    ports = subckt_ports(netlist, cell)
+    named = []
+    for port in ports:
+        key = port.upper()
+        if key in nodes and key not in ties:
+            named.append(nodes[key])
+        elif key in ties and key not in nodes:
+            named.append("vdd_cell" if ties[key] else "vss")
+        else:
+            raise EnergyError(f"{cell}: port {port} is neither one of {', '.join(nodes)} nor tied")
+    if missing := set(nodes) - {port.upper() for port in ports}:
+        raise EnergyError(f"{cell} has no port {', '.join(sorted(missing))}")
+    if stray := set(ties) - {port.upper() for port in ports}:
+        raise EnergyError(f"{cell} has no port {', '.join(sorted(stray))} to tie")
+
+    driver_ports = [port.upper() for port in subckt_ports(driver_netlist, driver)]
+    if sorted(driver_ports) != ["A", "VDD", "VSS", "Y"]:
+        raise EnergyError(f"driver {driver} has ports {' '.join(driver_ports)}, not A Y VDD VSS")
+
+    def drive(name: str, into: str, out: str, supply: str) -> str:
+        wiring = {"A": into, "Y": out, "VDD": supply, "VSS": "vss"}
+        return f"{name} {' '.join(wiring[port] for port in driver_ports)} {driver}"
+
+    # the drivers invert, so their inputs carry the complements
+    vdd, half = corner.vdd, plan.ramp / 2
+    data = [(0.0, (1 - plan.bits[0]) * vdd)]
+    for k in range(1, len(plan.bits)):
+        if plan.bits[k] != plan.bits[k - 1]:
+            middle = plan.edge(k) + plan.period / 4
+            data += [(middle - half, (1 - plan.bits[k - 1]) * vdd), (middle + half, (1 - plan.bits[k]) * vdd)]
+
+    includes = dict.fromkeys(f'.include "{Path(path).resolve()}"' for path in (netlist, driver_netlist))
+    lines = [*includes,
+             f"xdut {' '.join(named)} {cell}",
+             drive("xclock", "clock_in", "clock_out", "vdd_clock"),
+             drive("xdata", "data_in", "data_out", "vdd_data"),
+             "vclockpin clock_out clk 0",
+             "vdatapin data_out d 0",
+             f"cload q 0 {load:.6g}",
+             f"vsupply vdd 0 {vdd:g}",
+             "vcell vdd vdd_cell 0",
+             "vclock vdd vdd_clock 0",
+             "vdata vdd vdd_data 0",
+             "vvss vss 0 0",
+             f"vclockin clock_in 0 pulse({vdd:g} 0 {plan.lead - half:.9g} {plan.ramp:.9g} {plan.ramp:.9g} "
+             f"{plan.period / 2 - plan.ramp:.9g} {plan.period:.9g})",
+             f"vdatain data_in 0 pwl({_pwl(data)})"]
+    stop = plan.window[1] + 5e-12
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"tran {BIT_MAX_STEP / 10:.6g} {stop:.9g} 0 {BIT_MAX_STEP:.6g}",
+               f"wrdata {BIT_TABLE} {' '.join(BIT_PROBES)}"]
+    title = f"{cell} energy per bit, PRBS7 on D, clock {1e-9 / plan.period:.3g} GHz, {corner.name}"
+    return spice.compose(title, corner, lines, control)
+
+
+def window_charge(time: np.ndarray, amperes: np.ndarray, start: float, stop: float) -> float:
+    """What flowed from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    current = np.concatenate(([np.interp(start, time, amperes)], amperes[inside], [np.interp(stop, time, amperes)]))
+    return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments)))
+
+
+def edge_charge(time: np.ndarray, amperes: np.ndarray, moments: list[float], reach: float) -> float:
+    """What flowed within reach of each moment."""
+    return sum(window_charge(time, amperes, moment - reach, moment + reach) for moment in moments)
+
+
+@dataclass(frozen=True)
+class BitEnergy:
+    cell: str
+    corner: str
+    vdd: float            # V
+    cycles: int
+    transitions: int      # of D inside the window
+    supply: float         # C over the window, from the measured supply
+    flip_flop: float      # C, through the cell's VDD pin
+    clock_driver: float   # C, through the CLK driver's VDD pin
+    data_driver: float    # C, through the D driver's VDD pin
+    clock_pin: float      # C into the CLK pin over its rising edges
+    data_pin: float       # C into the D pin over its rising edges
+
+    @property
+    def per_cycle(self) -> float:
+        """fJ per clock cycle."""
+        return self.supply * self.vdd / self.cycles * 1e15
+
+    def lines(self) -> list[str]:
+        """The figure and each part's charge per cycle, fC, as name = value."""
+        parts = {"supply": self.supply, "flip_flop": self.flip_flop, "clock_driver": self.clock_driver,
+                 "data_driver": self.data_driver, "clock_pin": self.clock_pin, "data_pin": self.data_pin}
+        return [f"energy_per_bit_fj = {self.per_cycle:.4f}",
+                *(f"{name}_fc = {charge / self.cycles * 1e15:.4f}" for name, charge in parts.items()),
+                f"cycles = {self.cycles}", f"d_edges = {self.transitions}", f"vdd = {self.vdd:g}"]
+
+
+def read_bit_energy(result: spice.Result, plan: BitPlan, corner: spice.Corner, cell: str) -> BitEnergy:
+    data = result.table(BIT_TABLE, 1 + len(BIT_PROBES))
+    time = data[:, 0]
+    start, stop = plan.window
+    if time[0] > start or time[-1] < stop:
+        raise spice.SimulationError(f"{result.deck}: {BIT_TABLE} runs from {time[0]:g} to {time[-1]:g} s, "
+                                    f"not over the window {start:g} to {stop:g} s")
+    wrong = [moment for moment, bit in plan.samples()
+             if abs(np.interp(moment, time, data[:, 1]) - bit * corner.vdd) > BIT_MARGIN * corner.vdd]
+    if wrong:
+        raise EnergyError(f"{result.deck}: Q is wrong or unsettled at {len(wrong)} of {len(plan.samples())} clock "
+                          f"edges, first at {wrong[0] * 1e9:.3f} ns")
+    supply, flip_flop, clock_driver, data_driver = (window_charge(time, data[:, column], start, stop)
+                                                    for column in (2, 3, 4, 5))
+    clock_pin, data_pin = (edge_charge(time, data[:, column], plan.rises(pin), plan.period / 8)
+                           for column, pin in ((6, "CLK"), (7, "D")))
+    # i(vsupply) is negative while the supply delivers
+    return BitEnergy(cell, corner.name, corner.vdd, plan.cycles, plan.transitions, -supply, flip_flop,
+                     clock_driver, data_driver, clock_pin, data_pin)
+
+
+def bit_energy(cell: str, corner: spice.Corner, netlist: Path, folder: Path, cycles: int = PRBS7_CYCLES,
+               skip: int = SETTLE_CYCLES, ties: dict[str, int] | None = None, seed: int = PRBS7_SEED,
+               driver: str = DRIVER, driver_netlist: Path | None = None, kit: str = spice.KIT) -> BitEnergy:
+    """The run behind energy_per_bit, with each part's charge."""
+    plan = BitPlan(tuple(prbs7(skip + cycles, seed)), skip)
+    driver_netlist = kit_cells(kit) if driver_netlist is None else driver_netlist
+    deck = bit_deck(cell, corner, netlist, plan, ties or {}, driver, driver_netlist)
+    return read_bit_energy(spice.run(folder, deck, kit=kit), plan, corner, cell)
+
+
+def energy_per_bit(cell: str, corner: spice.Corner, netlist: Path, folder: Path, cycles: int = PRBS7_CYCLES,
+                   **options) -> float:
+    """Supply energy per clock cycle in fJ, with the PRBS7 sequence on D at 1.5 GHz and 10 fF on Q.
+
+    CLK and D come from two kit inverters (sg13g2_inv_1) on the same measured supply as the cell. The
+    figure counts everything that supply delivers over whole cycles after the first skip: the cell's
+    switching, short-circuit and leakage, the 10 fF load's C V^2 on each rise of Q, the charge that the
+    inverters put on the cell's CLK and D pins, and the inverters' own switching, short-circuit and
+    leakage. It leaves out the gate charge of the inverters' inputs, which ideal sources drive, and
+    whatever would drive D in a slice. bit_energy gives each part's charge. Ports other than D, CLK, Q,
+    VDD and VSS must be tied, e.g. ties={"RESET_B": 1}, and are tied to the cell's own supply pins.
+    """
+    return bit_energy(cell, corner, netlist, folder, cycles, **options).per_cycle
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m naplait.energy",
+                                     description="Energy per bit of a flip-flop, with each part's charge per cycle.")
+    parser.add_argument("cell")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--corner", default="typ_1p20V_25C")
+    parser.add_argument("--cycles", type=int, default=PRBS7_CYCLES)
+    parser.add_argument("--tie", action="append", default=[], metavar="PORT=0|1")
+    parser.add_argument("--folder", type=Path)
+    given = parser.parse_args(argv)
+    ties = {}
+    for entry in given.tie:
+        port, _, level = entry.partition("=")
+        if level not in ("0", "1"):
+            parser.error(f"--tie {entry}: give PORT=0 or PORT=1")
+        ties[port] = int(level)
+    folder = given.folder or Path("build") / "sim" / "energy" / f"{given.cell}_{given.corner}"
+    try:
+        found = bit_energy(given.cell, spice.corner(given.corner), given.netlist, folder, given.cycles, ties=ties)
+    except (EnergyError, spice.SimulationError, KeyError, ValueError) as error:
+        print(f"energy per bit: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(found.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,8 +2,10 @@
 
 A stick plan gives each diffusion row as a string of nets and device names, for example
 "VDD MP1 p1 MP2 n1 | X MP5 p2" (| breaks the diffusion). The i-th device of the PMOS row and the
-i-th of the NMOS row share gate column i. The cell's own wiring function then places gate contacts,
-poly straps and Metal1 paths against the coordinates that the engine computed.
+i-th of the NMOS row share gate column i. A column that the plan lists as split has its poly cut
+between the rows, so that its two devices may take different gate nets. The cell's own wiring
+function then places gate contacts, poly straps and links, and Metal1 paths against the coordinates
+that the engine computed.
 """
 
 from __future__ import annotations
@@ -32,6 +34,7 @@ class Gap:
     contacted: tuple[bool, ...]
     x: tuple[int, ...] = ()  # contact centre per net
     limit: tuple[int, int] | None = None
+    side_limits: dict[int, tuple[int, int]] = field(default_factory=dict)   # one side of a break
 
 
 def parse_row(text: str, devices: dict[str, Device], row: str):
@@ -76,8 +79,12 @@ class Geometry:
         p_order, n_order = self.rows["p"][0], self.rows["n"][0]
         if len(p_order) != len(n_order):
             raise PlanError(f"{len(p_order)} PMOS columns against {len(n_order)} NMOS columns")
+        self.split = frozenset(plan.split)
+        outside = sorted(c for c in self.split if not 0 <= c < len(p_order))
+        if outside:
+            raise PlanError(f"split columns {outside} are not columns of the plan")
         for column, (p, n) in enumerate(zip(p_order, n_order)):
-            if p.gate != n.gate:
+            if p.gate != n.gate and column not in self.split:
                 raise PlanError(f"column {column}: {p.name} has gate {p.gate} but {n.name} has gate {n.gate}")
             if p.model == n.model or not p.is_pmos:
                 raise PlanError(f"column {column}: {p.name} must be PMOS and {n.name} NMOS")
@@ -95,6 +102,7 @@ class Geometry:
                 raise PlanError(f"{device.name}: width {size.w} um is over the {limit} um device region")
         self.columns = len(p_order)
         self.gate_net = [d.gate for d in p_order]
+        self.row_gate = {"p": [d.gate for d in p_order], "n": [d.gate for d in n_order]}
 
         # nets that need a contact: anything but a series node private to two devices
         uses: dict[str, int] = {}
@@ -173,8 +181,11 @@ class Geometry:
             else:
                 gap.x = (snap((self.right(index - 1) + self.left[index]) / 2000),)
 
-        for (row, index), (low, high) in plan.contact_limits.items():
-            self.gaps[(row, index)].limit = (nm(low), nm(high))
+        for key, (low, high) in plan.contact_limits.items():
+            if len(key) == 3:
+                self.gaps[key[:2]].side_limits[key[2]] = (nm(low), nm(high))
+            else:
+                self.gaps[key].limit = (nm(low), nm(high))
 
     # coordinates for wiring functions
     def right(self, column: int) -> int:
@@ -194,8 +205,45 @@ class Geometry:
     def ytrack(j: int) -> int:
         return nm(j * tp.TRACK_Y)
 
+    def net(self, column: int, row: str | None) -> str:
+        """Gate net of a column, or of one half of a split column."""
+        if column not in self.split:
+            return self.gate_net[column]
+        if row not in ("p", "n"):
+            raise PlanError(f"column {column} is split, so its poly needs a row, not {row!r}")
+        return self.row_gate[row][column]
+
+    def contacts(self, row: str, index: int, side: int = 0) -> list[int]:
+        """Bottom edges of the diffusion contacts in a gap, one side of it across a break."""
+        r = self.r
+        cont, enclosure, space = nm(r["Cnt.a"]), nm(r["Cnt.c"]), nm(r["Cnt.b"])
+        gap = self.gaps[(row, index)]
+        net = gap.nets[side]
+        order = self.rows[row][0]
+        neighbours = [order[c] for c in (index - 1, index) if 0 <= c < self.columns]
+        if gap.kind == "break":
+            spans = [self.device_span(neighbours[side])]
+        else:
+            spans = [self.device_span(d) for d in neighbours]
+        low = max(s[0] for s in spans) + enclosure
+        high = min(s[1] for s in spans) - enclosure
+        limit = gap.side_limits.get(side, gap.limit)
+        if limit:
+            low, high = max(low, limit[0]), min(high, limit[1])
+        if high - low < cont:
+            raise PlanError(f"{row} gap {index} ({net}): no room for a contact between {low} and {high} nm")
+        count = (high - low - cont) // (cont + space) + 1
+        pitch = 0 if count == 1 else ((high - low - cont) // (count - 1)) // 5 * 5
+        start = low if count > 1 else snap((low + high - cont) / 2000)
+        return [start + k * pitch for k in range(count)]
+
     def device_span(self, device: Device) -> tuple[int, int]:
         w = nm(self.sizes[device.group].w)
+        if device.name in self.plan.outer:
+            # against the row's outer edge, away from the middle
+            if device.is_pmos:
+                return nm(self.t.p_top) - w, nm(self.t.p_top)
+            return nm(self.t.n_bottom), nm(self.t.n_bottom) + w
         if device.is_pmos:
             bottom = nm(self.t.p_bottom) + nm(self.plan.device_offsets.get(device.name, self.plan.p_offset))
             if bottom + w > nm(self.t.p_top):
@@ -214,6 +262,7 @@ class Pad:
     x: int
     y: int
     vertical: bool = False      # Metal1 endcaps above and below
+    row: str | None = None      # the half it contacts, on a split column
 
 
 @dataclass
@@ -221,6 +270,15 @@ class PolyStrap:
     first: int
     last: int
     y0: int                      # bottom edge of the strap
+    row: str | None = None       # the half it joins, where an end column is split
+
+
+@dataclass
+class PolyLink:
+    """Gat.a bar from one column's poly to another's, each end on the half its row names."""
+    first: tuple[int, str]
+    last: tuple[int, str]
+    y0: int                      # bottom edge of the bar
 
 
 @dataclass
@@ -241,6 +299,7 @@ class Via:
 class Wiring:
     pads: list[Pad] = field(default_factory=list)
     straps: list[PolyStrap] = field(default_factory=list)
+    links: list[PolyLink] = field(default_factory=list)
     wires: list[Wire] = field(default_factory=list)
     vias: list[Via] = field(default_factory=list)
     metal2: list[Wire] = field(default_factory=list)
@@ -259,6 +318,8 @@ class Plan:
     p_offset: float = 0.0              # PMOS rows start this far above the device region's bottom
     n_offset: float = 0.0              # NMOS rows end this far below the device region's top
     device_offsets: dict[str, float] = field(default_factory=dict)   # per device, in place of the above
+    outer: frozenset[str] = frozenset()     # devices against the outer edge of their row
+    split: frozenset[int] = frozenset()     # columns whose poly is cut between the rows
 
 
 def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Template | None = None) -> Canvas:
@@ -307,43 +368,42 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     # gates
     extension = nm(r["Gat.c"])
     p_order, n_order = g.rows["p"][0], g.rows["n"][0]
+    bar = nm(r["Gat.a"])
+    pad_half = nm(r["Cnt.a"]) // 2 + nm(r["Cnt.d"])
     for column in range(g.columns):
+        if column in g.split:
+            _draw_split(canvas, g, wiring, column, extension, pad_half)
+            continue
         bottom = g.device_span(n_order[column])[0] - extension
         top = g.device_span(p_order[column])[1] + extension
         for strap in wiring.straps:
             if column in (strap.first, strap.last):
                 bottom = min(bottom, strap.y0)
                 top = max(top, strap.y0 + g.length[column])
+        for link in wiring.links:
+            if column in (link.first[0], link.last[0]):
+                bottom, top = min(bottom, link.y0), max(top, link.y0 + bar)
         canvas.add(tp.GATPOLY, g.left[column], bottom, g.right(column), top, g.gate_net[column])
     for strap in wiring.straps:
-        canvas.add(tp.GATPOLY, g.left[strap.first], strap.y0, g.right(strap.last), strap.y0 + nm(r["Gat.a"]),
-                   g.gate_net[strap.first])
+        net = g.net(strap.first, strap.row)
+        if g.net(strap.last, strap.row) != net:
+            raise PlanError(f"poly strap from column {strap.first} to {strap.last} joins two gate nets")
+        canvas.add(tp.GATPOLY, g.left[strap.first], strap.y0, g.right(strap.last), strap.y0 + bar, net)
+    for link in wiring.links:
+        net = g.net(*link.first)
+        if g.net(*link.last) != net:
+            raise PlanError(f"poly link from {link.first} to {link.last} joins {net} and {g.net(*link.last)}")
+        first, last = sorted((link.first[0], link.last[0]))
+        canvas.add(tp.GATPOLY, g.left[first], link.y0, g.right(last), link.y0 + bar, net)
 
     # diffusion contacts and their Metal1
-    enclosure = nm(r["Cnt.c"])
-    space = nm(r["Cnt.b"])
     endcap = nm(r["M1.c1"])
     for (row, index), gap in g.gaps.items():
-        order = g.rows[row][0]
-        neighbours = [order[c] for c in (index - 1, index) if 0 <= c < g.columns]
         for side, (net, wanted) in enumerate(zip(gap.nets, gap.contacted)):
             if not wanted:
                 continue
-            if gap.kind == "break":
-                spans = [g.device_span(neighbours[side])]
-            else:
-                spans = [g.device_span(d) for d in neighbours]
-            low = max(s[0] for s in spans) + enclosure
-            high = min(s[1] for s in spans) - enclosure
-            if gap.limit:
-                low, high = max(low, gap.limit[0]), min(high, gap.limit[1])
-            if high - low < cont:
-                raise PlanError(f"{row} gap {index} ({net}): no room for a contact between {low} and {high} nm")
-            count = (high - low - cont) // (cont + space) + 1
-            pitch = 0 if count == 1 else ((high - low - cont) // (count - 1)) // 5 * 5
-            start = low if count > 1 else snap((low + high - cont) / 2000)
             x = gap.x[side]
-            ys = [start + k * pitch for k in range(count)]
+            ys = g.contacts(row, index, side)
             for y in ys:
                 canvas.add(tp.CONT, x - cont // 2, y, x + cont // 2, y + cont, net)
             y0, y1 = ys[0] - endcap, ys[-1] + cont + endcap
@@ -354,9 +414,8 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
             canvas.add(tp.METAL1, x - cont // 2, y0, x + cont // 2, y1, net)
 
     # gate contacts
-    pad_half = cont // 2 + nm(r["Cnt.d"])
     for pad in wiring.pads:
-        net = g.gate_net[pad.column]
+        net = g.net(pad.column, pad.row)
         canvas.add(tp.CONT, pad.x - cont // 2, pad.y - cont // 2, pad.x + cont // 2, pad.y + cont // 2, net)
         canvas.add(tp.GATPOLY, min(pad.x - pad_half, g.left[pad.column]), pad.y - pad_half,
                    max(pad.x + pad_half, g.right(pad.column)), pad.y + pad_half, net)
@@ -385,6 +444,30 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
     check_spacing(canvas, r)
     label_pins(canvas, circuit, g.width, r)
     return canvas
+
+
+def _draw_split(canvas: Canvas, g: Geometry, wiring: Wiring, column: int, extension: int, pad_half: int) -> None:
+    """Both halves of a split column, each reaching its devices' endcaps and whatever joins it."""
+    spans = {"n": g.device_span(g.rows["n"][0][column]), "p": g.device_span(g.rows["p"][0][column])}
+    reach = {row: [low - extension, high + extension] for row, (low, high) in spans.items()}
+
+    def cover(row, low, high):
+        if row not in reach:
+            raise PlanError(f"column {column} is split, so its poly needs a row, not {row!r}")
+        reach[row] = [min(reach[row][0], low), max(reach[row][1], high)]
+
+    for strap in wiring.straps:
+        if column in (strap.first, strap.last):
+            cover(strap.row, strap.y0, strap.y0 + g.length[column])
+    for link in wiring.links:
+        for end, row in (link.first, link.last):
+            if end == column:
+                cover(row, link.y0, link.y0 + nm(g.r["Gat.a"]))
+    for pad in wiring.pads:
+        if pad.column == column:
+            cover(pad.row, pad.y - pad_half, pad.y + pad_half)
+    for row in ("n", "p"):
+        canvas.add(tp.GATPOLY, g.left[column], reach[row][0], g.right(column), reach[row][1], g.net(column, row))
 
 
 def check_spacing(canvas: Canvas, rules) -> None:

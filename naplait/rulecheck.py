@@ -464,7 +464,7 @@ def write_gds(found: list[Structure], path: Path) -> Path:
 
 # The kit's DRC
 
-def run_drc(gds: Path, run_dir: Path, pdk_root: str | None = None) -> Path:
+def run_drc(gds: Path, run_dir: Path, pdk_root: str | None = None, topcell: str = TOPCELL) -> Path:
     deck = deck_path(pdk_root)
     script = Path(pdk_root or os.environ["PDK_ROOT"]) / KIT / RUN_DRC
     if not script.is_file():
@@ -477,7 +477,7 @@ def run_drc(gds: Path, run_dir: Path, pdk_root: str | None = None) -> Path:
     # than one part (--mp) it logs a failed part and merges the others, so it runs as one part.
     python = os.environ.get("PYTHON_EXE") or sys.executable
     command = [
-        python, str(script), f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={TOPCELL}",
+        python, str(script), f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={topcell}",
         f"--drc_json={deck}", "--mp=1", "--no_density",
     ]
     try:

@@ -194,7 +194,7 @@ def measure_clock(result: spice.Result, corner: spice.Corner, slew: float) -> Cl
         if np.abs(output[time > plan.first + plan.clock_ramp + SETTLE] - level * vdd).max(initial=0) > tolerance:
             raise CharacterisationError(f"{result.deck}: Q does not hold {level} while D stays at it")
         figures.still[level] = {"rise": _window_energy(time, supply, plan.edge, plan.stop(CONSTRAINT_LOAD), vdd) * 1e12,
-                                "fall": _window_energy(time, supply, plan.fall, plan.data, vdd) * 1e12}
+                                "fall": _window_energy(time, supply, plan.fall, plan.edge, vdd) * 1e12}
     return figures
 
 
@@ -265,27 +265,62 @@ def measure_data(result: spice.Result, corner: spice.Corner, slew: float) -> Dat
 # Leakage per state
 
 STATES = tuple(itertools.product((0, 1), repeat=3))   # (D, CLK, stored bit)
-LEAK_HOLD = 4e-9
-LEAK_AVERAGE = 1e-9
+
+# A keeper's stack node floats and takes hundreds of ns to settle, so leakage is a DC solution, seeded with
+# each net's level at the end of a transient that stored the bit.
 
 
-def leakage_deck(circuit: Circuit, corner: spice.Corner, netlist: Path) -> str:
+def inner_nets(circuit: Circuit) -> list[str]:
+    nets = {net for device in circuit.devices for net in (device.drain, device.gate, device.source)}
+    return sorted(nets - set(circuit.ports))
+
+
+def state_deck(circuit: Circuit, corner: spice.Corner, netlist: Path) -> str:
+    """Each state from a transient that stores the bit on a first edge and then brings CLK and D to their levels."""
     pins = Pins.of(circuit)
     clock_ramp = ramp(CAPACITANCE_SLEW)
+    fall = LEAD + clock_ramp + PHASE
+    stop = fall + 2 * clock_ramp + MARGIN + SETTLE
     lines = _sources(circuit, corner, netlist, pins, [(0, 0), (1e-9, 0)], [(0, 0), (1e-9, 0)], CONSTRAINT_LOAD)
     control = []
     for at, (data, clock, stored) in enumerate(STATES):
-        # store the bit on a first edge, then bring CLK and D to their levels
-        fall = LEAD + clock_ramp + PHASE
         clock_steps = [(LEAD, 1)] + ([] if clock else [(fall, 0)])
         data_steps = [(fall + clock_ramp + MARGIN, data)]
-        stop = fall + clock_ramp + MARGIN + clock_ramp + LEAK_HOLD
         control += [f"alter @v{node(pins.clock)}[pwl] = [ {pwl(edges(0, clock_steps, clock_ramp, corner.vdd))} ]",
                     f"alter @v{node(pins.data)}[pwl] = [ {pwl(edges(stored, data_steps, clock_ramp, corner.vdd))} ]",
                     _transient(stop),
-                    f"meas tran supply{at} avg i(vvdd) from={stop - LEAK_AVERAGE:.9g} to={stop:.9g}",
-                    f"meas tran output{at} find v({node(pins.output)}) at={stop:.9g}",
+                    *(f"meas tran level{at}_{net.lower()} find v(xdut.{net.lower()}) at={stop:.9g}"
+                      for net in inner_nets(circuit)),
                     "destroy all"]
+    return spice.compose(f"{circuit.name} states for leakage, {corner.name}", corner, lines, control)
+
+
+def read_levels(result: spice.Result, circuit: Circuit) -> list[dict[str, float]]:
+    found = []
+    for at in range(len(STATES)):
+        levels = {net: result.figure(f"level{at}_{net.lower()}") for net in inner_nets(circuit)}
+        missing = [net for net, value in levels.items() if value is None]
+        if missing:
+            raise CharacterisationError(f"{result.deck}: no level of {', '.join(missing)} in state {at}")
+        found.append(levels)
+    return found
+
+
+def leakage_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, levels: list[dict[str, float]]) -> str:
+    """One instance a state, each with its own supply, solved together in one operating point."""
+    pins = Pins.of(circuit)
+    lines = [f'.include "{Path(netlist).resolve()}"', "vvss vss 0 0"]
+    for at, (data, clock, stored) in enumerate(STATES):
+        ports = {pins.data: f"d{at}", pins.clock: f"clk{at}", pins.output: f"q{at}", "VDD": f"vdd{at}", "VSS": "vss"}
+        lines += [f"xdut{at} {' '.join(ports[port] for port in circuit.ports)} {circuit.name}",
+                  f"vvdd{at} vdd{at} 0 {corner.vdd:g}",
+                  f"vd{at} d{at} 0 {data * corner.vdd:g}",
+                  f"vclk{at} clk{at} 0 {clock * corner.vdd:g}",
+                  ".nodeset " + " ".join(f"v(xdut{at}.{net.lower()})={value:.6g}" for net, value in levels[at].items())]
+    control = ["op", *(f"let leak{at} = -i(vvdd{at}) * {corner.vdd:g}" for at in range(len(STATES))),
+               *(f"print leak{at}" for at in range(len(STATES))),
+               *(f"let output{at} = v(q{at})" for at in range(len(STATES))),
+               *(f"print output{at}" for at in range(len(STATES)))]
     return spice.compose(f"{circuit.name} leakage, {corner.name}", corner, lines, control)
 
 
@@ -293,13 +328,13 @@ def read_leakage(result: spice.Result, circuit: Circuit, corner: spice.Corner) -
     pins = Pins.of(circuit)
     found = []
     for at, (data, clock, stored) in enumerate(STATES):
-        amperes, output = result.figure(f"supply{at}"), result.figure(f"output{at}")
-        if amperes is None or output is None:
+        watts, output = result.figure(f"leak{at}"), result.figure(f"output{at}")
+        if watts is None or output is None:
             raise CharacterisationError(f"{result.deck}: no leakage for state {at}")
         if abs(output - stored * corner.vdd) > 0.1 * corner.vdd:
             raise CharacterisationError(f"{result.deck}: state {at} does not hold Q at {stored}")
         levels = {pins.data: data, pins.clock: clock, pins.output: stored}
-        found.append((liberty.condition(levels), -amperes * corner.vdd * 1e12))
+        found.append((liberty.condition(levels), watts * 1e12))
     return found
 
 
@@ -577,7 +612,8 @@ def tasks(circuit: Circuit, corner: spice.Corner, netlist: Path, folder: Path, r
         found += [clock, data]
 
     def leakage():
-        result = spice.run(folder / "leakage", leakage_deck(circuit, corner, netlist))
+        states = spice.run(folder / "states", state_deck(circuit, corner, netlist))
+        result = spice.run(folder / "leakage", leakage_deck(circuit, corner, netlist, read_levels(states, circuit)))
         runs.leakage[:] = read_leakage(result, circuit, corner)
     found.append(leakage)
     return found

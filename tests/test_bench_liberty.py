@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from naplait import characterise, liberty, spice
+from naplait import cells, characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = spice.corner("typ_1p20V_25C")
@@ -147,7 +147,7 @@ def test_the_characterised_library_reads_in_opensta_and_yosys(typical, tmp_path)
     script.write_text(f"read_liberty {typical}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     said = done.stdout + done.stderr
-    assert done.returncode == 0 and "CELLS 2" in said, said
+    assert done.returncode == 0 and f"CELLS {len(cells.CELLS)}" in said, said
     assert not [line for line in said.split("\n") if "warning" in line.lower() or "error" in line.lower()], said
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {typical}"], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr

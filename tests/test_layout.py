@@ -101,3 +101,68 @@ def test_sizing_without_a_width_is_refused(tmp_path):
     (tmp_path / "nowidth.toml").write_text((SIZING_DIR / "npl_xor2_1.toml").read_text().replace("w = ", "l = ", 1))
     with pytest.raises(SizingError, match="no usable size"):
         read_sizing(tmp_path / "nowidth.toml", cells.circuit("npl_xor2_1"))
+
+
+
+def _dff():
+    name = "npl_dff_tg_1"
+    return cells.circuit(name), cells.sizing(name), cells.module(name).plan()
+
+
+def _adding(plan, extra):
+    """The plan's wiring with extra(g, wiring) applied after it."""
+    wiring = plan.wiring
+
+    def changed(g):
+        w = wiring(g)
+        extra(g, w)
+        return w
+
+    plan.wiring = changed
+    return plan
+
+
+def test_split_column_halves_take_their_rows_gate_nets():
+    from naplait import template as tp
+    circuit, sizes, plan = _dff()
+    g = layout.Geometry(circuit, sizes, plan, tp.load())
+    canvas = layout.draw(circuit, sizes, plan)
+    column = 3
+    top_of_nmos = g.device_span(g.rows["n"][0][column])[1]
+    halves = {("n" if r.y0 < top_of_nmos else "p", r.net) for r in canvas.on(tp.GATPOLY)
+              if r.x0 == g.left[column] and r.x1 == g.right(column)}
+    assert halves == {("n", "cb"), ("p", "c")}
+    assert g.net(column, "p") == "c" and g.net(column, "n") == "cb"
+
+
+def test_column_with_two_gate_nets_must_be_split():
+    circuit, sizes, plan = _dff()
+    plan.split = plan.split - {3}
+    with pytest.raises(PlanError, match="column 3: MPtm has gate c but MNtm has gate cb"):
+        layout.draw(circuit, sizes, plan)
+
+
+def test_gate_contact_on_a_split_column_needs_a_row():
+    from naplait.layout import Pad
+    circuit, sizes, plan = _dff()
+    _adding(plan, lambda g, w: w.pads.append(Pad(3, g.col(3), 1660)))
+    with pytest.raises(PlanError, match="column 3 is split"):
+        layout.draw(circuit, sizes, plan)
+
+
+def test_spacing_check_covers_split_halves():
+    from naplait.layout import Pad
+    circuit, sizes, plan = _dff()
+    # the NMOS half's contact raised into the PMOS half
+    _adding(plan, lambda g, w: w.pads.append(
+        Pad(3, g.col(3), g.device_span(g.rows["p"][0][3])[0] - 100, row="n")))
+    with pytest.raises(PlanError, match="Gat.b between"):
+        layout.draw(circuit, sizes, plan)
+
+
+def test_poly_link_between_two_gate_nets_is_refused():
+    from naplait.layout import PolyLink
+    circuit, sizes, plan = _dff()
+    _adding(plan, lambda g, w: w.links.append(PolyLink((3, "p"), (4, "p"), 1990)))
+    with pytest.raises(PlanError, match="joins c and cb"):
+        layout.draw(circuit, sizes, plan)

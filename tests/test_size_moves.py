@@ -11,6 +11,8 @@ MISSES = {
     ("npl_mux2_1", "sel_n", 0.675): "the inverter's VSS contact is held low for the S pin's landing",
     ("npl_mux2_1", "nand1_p", 0.76): "the raised sb contact leaves the NAND2 PMOS too little room under the S strap",
     ("npl_mux2_1", "out_p", 1.1): "the output PMOS would reach the S strap",
+    ("npl_dff_tg_1", "tm_p", 1.22): "the master transmission gate's PMOS would come within Gat.d of the poly jog under it",
+    ("npl_dff_tg_1", "ts_p", 1.22): "the slave transmission gate's PMOS would come within Cnt.e of its own cb contact",
 }
 
 

@@ -10,8 +10,7 @@ MODULES = {
     "npl_dff_tg_1": "naplait.cells.dff_tg",
 }
 
-# the cells of the built library; npl_dff_tg_1 joins once its layout and views exist
-CELLS = ["npl_xor2_1", "npl_mux2_1"]
+CELLS = list(MODULES)
 
 
 class UnknownCell(KeyError):

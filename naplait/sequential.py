@@ -35,7 +35,7 @@ SETTLE = 0.6e-9
 MARGIN = 0.1e-9
 
 # Where a search starts without a neighbour, s: (lowest, highest)
-START = {"setup": (-0.1e-9, 0.3e-9), "hold": (-0.2e-9, 0.2e-9), "width_high": (0.0, 0.3e-9), "width_low": (0.0, 0.3e-9)}
+START = {"setup": (-0.1e-9, 0.3e-9), "hold": (-0.2e-9, 0.2e-9), "width_high": (0.02e-9, 0.3e-9), "width_low": (0.02e-9, 0.3e-9)}
 KINDS = tuple(START)
 DATA_EDGES = ("rise", "fall")
 
@@ -129,9 +129,14 @@ class ClockPlan:
     def data_points(self, old: int, new: int, vdd: float) -> list[tuple[float, float]]:
         return edges(old, [(self.data, new)], self.data_ramp, vdd)
 
+    def early_data(self, old: int, new: int, vdd: float) -> list[tuple[float, float]]:
+        """D moves while CLK is still high after the first edge."""
+        return edges(old, [(self.first + self.clock_ramp + MARGIN, new)], self.data_ramp, vdd)
+
 
 def clock_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, slew: float) -> str:
-    """For each load, Q rising and Q falling on the measured clock edge; then Q held at each level."""
+    """For each load, Q rising and Q falling on the measured clock edge; then Q held at each level; then D moving
+    to the other level while CLK is high, so that the falling edge opens the master on a new value."""
     pins = Pins.of(circuit)
     plan = ClockPlan.make(slew)
     lines = _sources(circuit, corner, netlist, pins, plan.clock(corner.vdd), plan.data_points(0, 1, corner.vdd), LOADS[0])
@@ -146,6 +151,9 @@ def clock_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, slew: floa
     for level in (0, 1):
         control += [f"alter @{source}[pwl] = [ {pwl(plan.data_points(level, level, corner.vdd))} ]",
                     _transient(plan.stop(CONSTRAINT_LOAD)), f"wrdata still{level}.txt {_probes(pins)}", "destroy all"]
+    for level in (0, 1):
+        control += [f"alter @{source}[pwl] = [ {pwl(plan.early_data(level, 1 - level, corner.vdd))} ]",
+                    _transient(plan.edge), f"wrdata moved{level}.txt {_probes(pins)}", "destroy all"]
     return spice.compose(f"{circuit.name} clock to Q, clock slew {slew:g} ns, {corner.name}", corner, lines, control)
 
 
@@ -155,6 +163,7 @@ class ClockFigures:
     slew: dict[str, list[float]] = field(default_factory=dict)      # ns
     energy: dict[str, list[float]] = field(default_factory=dict)    # pJ, internal
     still: dict[int, dict[str, float]] = field(default_factory=dict)   # Q held at 0 or 1: pJ of the clock's rise and fall
+    moved: dict[int, float] = field(default_factory=dict)   # Q at 0 or 1 and D the other: pJ of the clock's fall
     clock_charge: list[float] = field(default_factory=list)         # C moved by the clock source on its edges
 
 
@@ -195,6 +204,14 @@ def measure_clock(result: spice.Result, corner: spice.Corner, slew: float) -> Cl
             raise CharacterisationError(f"{result.deck}: Q does not hold {level} while D stays at it")
         figures.still[level] = {"rise": _window_energy(time, supply, plan.edge, plan.stop(CONSTRAINT_LOAD), vdd) * 1e12,
                                 "fall": _window_energy(time, supply, plan.fall, plan.edge, vdd) * 1e12}
+    for level in (0, 1):
+        data = result.table(f"moved{level}.txt", COLUMNS)
+        time, output, supply = data[:, 0], data[:, 3], -data[:, 4]
+        if np.abs(output[(time > plan.first + plan.clock_ramp + SETTLE) & (time < plan.edge)] - level * vdd).max(initial=0) > tolerance:
+            raise CharacterisationError(f"{result.deck}: Q does not hold {level} while D moves with CLK high")
+        if time[-1] < plan.edge * (1 - 1e-9):
+            raise spice.SimulationError(f"{result.deck}: moved{level}.txt ends at {time[-1]:g} s, before {plan.edge:g} s")
+        figures.moved[level] = _window_energy(time, supply, plan.fall, plan.edge, vdd) * 1e12
     return figures
 
 
@@ -307,7 +324,8 @@ def read_levels(result: spice.Result, circuit: Circuit) -> list[dict[str, float]
 
 
 def leakage_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, levels: list[dict[str, float]]) -> str:
-    """One instance a state, each with its own supply, solved together in one operating point."""
+    """One instance a state, each with its own sources, solved together in one operating point; the leakage
+    counts every source, the inputs' gate current too."""
     pins = Pins.of(circuit)
     lines = [f'.include "{Path(netlist).resolve()}"', "vvss vss 0 0"]
     for at, (data, clock, stored) in enumerate(STATES):
@@ -317,7 +335,8 @@ def leakage_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, levels: 
                   f"vd{at} d{at} 0 {data * corner.vdd:g}",
                   f"vclk{at} clk{at} 0 {clock * corner.vdd:g}",
                   ".nodeset " + " ".join(f"v(xdut{at}.{net.lower()})={value:.6g}" for net, value in levels[at].items())]
-    control = ["op", *(f"let leak{at} = -i(vvdd{at}) * {corner.vdd:g}" for at in range(len(STATES))),
+    control = ["op", *(f"let leak{at} = -(i(vvdd{at}) * {corner.vdd:g} + i(vd{at}) * {data * corner.vdd:g} "
+                       f"+ i(vclk{at}) * {clock * corner.vdd:g})" for at, (data, clock, _) in enumerate(STATES)),
                *(f"print leak{at}" for at in range(len(STATES))),
                *(f"let output{at} = v(q{at})" for at in range(len(STATES))),
                *(f"print output{at}" for at in range(len(STATES)))]
@@ -344,7 +363,7 @@ def read_leakage(result: spice.Result, circuit: Circuit, corner: spice.Corner) -
 class Search:
     """One least-value search: the flip-flop must store the bit with Q no later than PUSH_OUT times its settled
     clock to Q. x is the set-up or hold time (D's 50 % point before or after the clock's), or for a pulse width
-    the time that CLK stays flat between its two ramps."""
+    the time between the pulse's 50 % points."""
     kind: str                  # setup, hold, width_high, width_low
     edge: str                  # D's constrained edge (rise, fall); for a pulse width, Q's edge
     clock_slew: float          # ns
@@ -367,54 +386,68 @@ class Search:
         edge = early + 2 * data_ramp + PHASE               # 50 % point of the measured rising clock edge
         ceiling = {"setup": edge - early - data_ramp / 2, "hold": PHASE / 2,
                    "width_high": PHASE, "width_low": PHASE}[self.kind]
-        floor = 0.0 if self.kind.startswith("width") else -ceiling
-        last = {"setup": clock_ramp, "hold": max(clock_ramp, ceiling + data_ramp), "width_high": 2 * clock_ramp + ceiling,
+        floor = 1e-12 if self.kind.startswith("width") else -ceiling
+        last = {"setup": clock_ramp, "hold": max(clock_ramp, ceiling + data_ramp), "width_high": clock_ramp + ceiling,
                 "width_low": clock_ramp}[self.kind]
         stop = edge + last + SETTLE + SETTLE_NS_PER_PF * CONSTRAINT_LOAD * 1e-9
         return {"clock_ramp": clock_ramp, "data_ramp": data_ramp, "first": first, "fall": fall, "early": early,
                 "edge": edge, "ceiling": ceiling, "floor": floor, "stop": stop}
 
-    def value(self, x: float) -> float:
-        """The constraint for a search result: a pulse width counts its ramps' halves."""
-        return x + ramp(self.clock_slew) if self.kind.startswith("width") else x
 
 
-def _levels(points: list[tuple[str | float, int]], vdd: float) -> str:
-    return " ".join(f"{moment if isinstance(moment, str) else format(moment, '.12g')} {level * vdd:g}"
-                    for moment, level in points)
+def _levels(points: list[tuple[str | float, str | float]], vdd: float) -> str:
+    """PWL text; a time or level given as text is an ngspice expansion, a level as a number a share of VDD."""
+    return " ".join(f"{moment if isinstance(moment, str) else format(moment, '.12g')} "
+                    f"{level if isinstance(level, str) else format(level * vdd, 'g')}" for moment, level in points)
 
 
 def _sources_for(search: Search, vdd: float, t: dict[str, float]) -> tuple[str, str]:
-    """PWL point lists of CLK and D; the search's own times are ngspice vectors (a0, a1), expanded by $&."""
+    """PWL point lists of CLK and D; the search's own times and levels are ngspice vectors, expanded by $&."""
     clock_ramp, data_ramp, edge = t["clock_ramp"], t["data_ramp"], t["edge"]
     old, new = 1 - search.captured, search.captured
     rise = [(edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, 1)]
     stored = [(0.0, 0), (t["first"], 0), (t["first"] + clock_ramp, 1)]
+    moved = [(0.0, old), (t["early"], old), (t["early"] + data_ramp, new)]
+
+    # a pulse of ramps at the clock's slope, cut short into a triangle when it is narrower than a ramp
+    pulse = [("$&a0", "$&level"), ("$&a1", "$&level"), ("$&a2", 0 if search.kind == "width_high" else 1)]
     if search.kind == "setup":
-        clock = stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise
-        data = [(0.0, old), ("$&a0", old), ("$&a1", new)]
-    elif search.kind == "hold":
-        clock = stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise
-        data = [(0.0, old), (t["early"], old), (t["early"] + data_ramp, new), ("$&a0", new), ("$&a1", old)]
-    elif search.kind == "width_high":
-        clock = stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise + [("$&a0", 1), ("$&a1", 0)]
-        data = [(0.0, old), (t["early"], old), (t["early"] + data_ramp, new)]
-    else:
-        # D moves while CLK is high, so only the low pulse lets it into the master
-        clock = stored + [("$&a0", 1), ("$&a1", 0)] + rise
-        data = [(0.0, old), (t["early"], old), (t["early"] + data_ramp, new)]
-    return _levels(clock, vdd), _levels(data, vdd)
+        return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise, vdd), \
+            _levels([(0.0, old), ("$&a0", old), ("$&a1", new)], vdd)
+    if search.kind == "hold":
+        return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise, vdd), \
+            _levels(moved + [("$&a0", new), ("$&a1", old)], vdd)
+    if search.kind == "width_high":
+        return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise[:1] + pulse, vdd), _levels(moved, vdd)
+    # D moves while CLK is high, so only the low pulse lets it into the master
+    return _levels(stored + [("$&a3", 1)] + pulse, vdd), _levels(moved, vdd)
 
 
-def _times(search: Search, t: dict[str, float]) -> list[str]:
-    """a0 and a1, the ramp that x places, from the vector x."""
+def _times(search: Search, t: dict[str, float], vdd: float) -> list[str]:
+    """The vectors that place the searched ramp, from the vector x."""
     clock_ramp, data_ramp, edge = t["clock_ramp"], t["data_ramp"], t["edge"]
-    start = {"setup": f"{edge - data_ramp / 2:.12g} - x",
-             "hold": f"{edge - data_ramp / 2:.12g} + x",
-             "width_high": f"{edge + clock_ramp / 2:.12g} + x",
-             "width_low": f"{edge - clock_ramp / 2 - clock_ramp:.12g} - x"}[search.kind]
-    length = clock_ramp if search.kind.startswith("width") else data_ramp
-    return [f"let a0 = {start}", f"let a1 = a0 + {length:.12g}"]
+    if search.kind == "setup":
+        return [f"let a0 = {edge - data_ramp / 2:.12g} - x", f"let a1 = a0 + {data_ramp:.12g}"]
+    if search.kind == "hold":
+        return [f"let a0 = {edge - data_ramp / 2:.12g} + x", f"let a1 = a0 + {data_ramp:.12g}"]
+
+    # x is the width between the 50 % points; reach is the time from the rail to the pulse's far level
+    lines = [f"let reach = ({clock_ramp:.12g} + x) / 2",
+             f"if reach gt {clock_ramp:.12g}",
+             f"  let reach = {clock_ramp:.12g}",
+             "end"]
+    if search.kind == "width_high":
+        lines += [f"let a0 = {edge - clock_ramp / 2:.12g} + reach",
+                  f"let a1 = {edge + clock_ramp / 2:.12g} + x - reach",
+                  f"let a2 = {edge + clock_ramp / 2:.12g} + x",
+                  f"let level = {vdd:g} * reach / {clock_ramp:.12g}"]
+    else:
+        lines += [f"let a3 = {edge - clock_ramp / 2:.12g} - x",
+                  "let a0 = a3 + reach",
+                  f"let a1 = {edge + clock_ramp / 2:.12g} - reach",
+                  f"let a2 = {edge + clock_ramp / 2:.12g}",
+                  f"let level = {vdd:g} * (1 - reach / {clock_ramp:.12g})"]
+    return lines + ["if a1 lt a0 + 1e-14", "  let a1 = a0 + 1e-14", "end"]
 
 
 def search_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, search: Search) -> str:
@@ -436,7 +469,7 @@ def search_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, search: S
 
     def attempt(indent: str) -> list[str]:
         return [indent + line for line in [
-            *_times(search, t),
+            *_times(search, t, vdd),
             f"alter @v{node(pins.clock)}[pwl] = [ {clock} ]",
             f"alter @v{node(pins.data)}[pwl] = [ {data} ]",
             _transient(t["stop"]),
@@ -444,7 +477,8 @@ def search_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, search: S
             f"from={edge - t['clock_ramp'] / 2:.12g}",
             f"meas tran qend find v({node(pins.output)}) at={t['stop']:.12g}"]]
 
-    control = [f"let x = {t['ceiling']:.12g}", "let a0 = 0", "let a1 = 0", "let tq = -1", "let qend = -1", "let ok = 0",
+    control = [f"let x = {t['ceiling']:.12g}", "let a0 = 0", "let a1 = 0", "let a2 = 0", "let a3 = 0", "let reach = 0",
+               "let level = 0", "let failures = 0", "let tq = -1", "let qend = -1", "let ok = 0",
                f"let low = {low:.12g}", f"let high = {high:.12g}", f"let step = {max(high - low, 10e-12):.12g}",
                f"let floor = {t['floor']:.12g}", f"let ceiling = {t['ceiling']:.12g}",
                "let phase = 0", "let tries = 0", "let reference = -1", "let tqlow = -1", "let tqhigh = -1",
@@ -462,6 +496,9 @@ def search_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, search: S
                *attempt("  "),
                f"  let ok = (tq gt 0) and ({final_ok}) and (tq - {edge:.12g} le {PUSH_OUT} * reference)",
                "  echo \"try = $&x ok=$&ok tq=$&tq\"",
+               "  if ok eq 0",
+               "    let failures = failures + 1",
+               "  end",
                "  destroy all",
                "  let tries = tries + 1",
                "  if phase eq 0",
@@ -519,7 +556,8 @@ def search_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, search: S
                "echo \"high = $&high\"",
                "echo \"tqlow = $&tqlow\"",
                "echo \"tqhigh = $&tqhigh\"",
-               "echo \"phase = $&phase\""]
+               "echo \"phase = $&phase\"",
+               "echo \"failures = $&failures\""]
     title = (f"{circuit.name} {search.kind} {search.edge}, clock slew {search.clock_slew:g} ns, "
              f"data slew {search.data_slew:g} ns, {corner.name}")
     return spice.compose(title, corner, lines, control)
@@ -530,7 +568,7 @@ def read_search(result: spice.Result, search: Search) -> float:
     reference = result.figure("reference")
     if reference is None or reference <= 0:
         raise CharacterisationError(f"{result.deck}: the flip-flop does not store its bit even when settled")
-    values = {name: result.figure(name) for name in ("low", "high", "tqlow", "tqhigh", "phase")}
+    values = {name: result.figure(name) for name in ("low", "high", "tqlow", "tqhigh", "phase", "failures")}
     missing = [name for name, value in values.items() if value is None]
     if missing:
         raise CharacterisationError(f"{result.deck}: the search printed no {', '.join(missing)}")
@@ -538,6 +576,8 @@ def read_search(result: spice.Result, search: Search) -> float:
     if values["phase"] != 2 or high - low > TOLERANCE * 1.01:
         raise CharacterisationError(f"{result.deck}: no bracket under {TOLERANCE * 1e12:g} ps in {TRIES} runs "
                                     f"({low:g} to {high:g} s)")
+    if values["failures"] < 1:
+        raise CharacterisationError(f"{result.deck}: no trial failed down to {low:g} s, so no failure point was found")
     limit = PUSH_OUT * reference
     edge = search.timeline()["edge"]
     late_low, late_high = values["tqlow"] - edge, values["tqhigh"] - edge
@@ -574,7 +614,7 @@ def run_chain(circuit: Circuit, corner: spice.Corner, netlist: Path, kind: str, 
         search = Search(kind, edge, clock, data, low, high)
         result = spice.run(Path(folder) / f"p{at}", search_deck(circuit, corner, netlist, search))
         previous = read_search(result, search)
-        found[(clock, data)] = search.value(previous)
+        found[(clock, data)] = previous
     return found
 
 
@@ -650,6 +690,11 @@ def cell(circuit: Circuit, corner: spice.Corner, runs: FlopRuns, area: float) ->
     held = {liberty.condition({pins.data: level, pins.output: level}):
             {edge: [runs.clock[slew].still[level][edge] for slew in SLEWS] for edge in ("rise", "fall")}
             for level in (1, 0)}
+
+    # with D against Q the rising edge moves Q, whose arc carries that energy
+    held |= {liberty.condition({pins.data: 1 - level, pins.output: level}):
+             {"rise": [0.0] * len(SLEWS), "fall": [runs.clock[slew].moved[level] for slew in SLEWS]}
+             for level in (0, 1)}
     moved = {liberty.condition({pins.clock: level}):
              {edge: [runs.data[slew].energy[level][edge] for slew in SLEWS] for edge in ("rise", "fall")}
              for level in (1, 0)}

@@ -11,29 +11,30 @@ from naplait.characterise import _fixture, node
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "npl_dff_tg_1"
 TYPICAL = spice.corner("typ_1p20V_25C")
-# a point of both the constraint grid and the delay grid
-SLEW_NS, LOAD_PF = 0.1, 0.01
+# Points of both the constraint grid and the delay grid, (data slew, clock slew) in ns: one on the
+# diagonal and one off it, where a transposed table shows
+POINTS = ((0.1, 0.1), (0.6, 0.01))
+LOAD_PF = 0.01
 
 # D to Q at the Liberty's set-up must come to the set-up plus the clock to Q that the set-up allows
 TOLERANCE_PS = 1.0
 
-# D edges whose two tables lie too close at this point for a swap to move the figure past the tolerance
-UNSEEN_SWAPS: set[str] = set()
 
-
-def predicted(library: liberty.Group, edge: str) -> tuple[float, float]:
-    """(set-up, D to Q) in ps at the bench's point: D at the set-up, Q pushed out as far as the set-up allows."""
-    setup = liberty.constraint_tables(library, CELL, "D", "setup_rising")[edge].at(SLEW_NS, SLEW_NS) * 1e3
+def predicted(library: liberty.Group, edge: str, point: tuple[float, float]) -> tuple[float, float]:
+    """(set-up, D to Q) in ps: D at the set-up, Q pushed out as far as the set-up allows."""
+    data_slew, clock_slew = point
+    setup = liberty.constraint_tables(library, CELL, "D", "setup_rising")[edge].at(data_slew, clock_slew) * 1e3
     arcs = dict(liberty.arc_tables(library, CELL, "Q", "CLK", f"cell_{edge}"))
-    clock_to_q = arcs["1"].at(SLEW_NS, LOAD_PF) * 1e3
+    clock_to_q = arcs["1"].at(clock_slew, LOAD_PF) * 1e3
     return setup, setup + sequential.PUSH_OUT * clock_to_q
 
 
-def d_to_q_deck(netlist: Path, edge: str, setup_ps: float) -> str:
+def d_to_q_deck(netlist: Path, edge: str, point: tuple[float, float], setup_ps: float) -> str:
     """D moves setup_ps before the measured clock edge, after a first edge stored the other bit."""
     circuit = cells.circuit(CELL)
     vdd = TYPICAL.vdd
-    plan = sequential.ClockPlan.make(SLEW_NS, SLEW_NS)
+    data_slew, clock_slew = point
+    plan = sequential.ClockPlan.make(clock_slew, data_slew)
     old, new = (0, 1) if edge == "rise" else (1, 0)
     edge_50 = plan.edge + plan.clock_ramp / 2
     data_start = edge_50 - setup_ps * 1e-12 - plan.data_ramp / 2
@@ -44,17 +45,18 @@ def d_to_q_deck(netlist: Path, edge: str, setup_ps: float) -> str:
              f"cq {node('Q')} 0 {LOAD_PF}p"]
     control = [f"tran 1p {plan.stop(LOAD_PF):.9g} 0 20p",
                f"meas tran dq trig v(d) val={vdd / 2} {edge}=1 targ v(q) val={vdd / 2} {edge}=1"]
-    return spice.compose(f"{CELL} D to Q at the set-up, D {edge}", TYPICAL, lines, control)
+    return spice.compose(f"{CELL} D to Q at the set-up, D {edge}, slews {data_slew:g} and {clock_slew:g} ns",
+                         TYPICAL, lines, control)
 
 
-def mismatches(library: liberty.Group, measured: dict[str, float]) -> list[str]:
+def mismatches(library: liberty.Group, measured: dict[tuple, float | None]) -> list[str]:
     found = []
-    for edge in ("rise", "fall"):
-        setup, expected = predicted(library, edge)
-        if measured.get(edge) is None:
-            found.append(f"{edge}: Q never followed D at {setup:.1f} ps of set-up")
-        elif abs(measured[edge] - expected) > TOLERANCE_PS:
-            found.append(f"{edge}: D to Q {measured[edge]:.1f} ps, Liberty {expected:.1f} ps")
+    for (edge, point), value in measured.items():
+        setup, expected = predicted(library, edge, point)
+        if value is None:
+            found.append(f"{edge} at {point}: Q never followed D at {setup:.1f} ps of set-up")
+        elif abs(value - expected) > TOLERANCE_PS:
+            found.append(f"{edge} at {point}: D to Q {value:.1f} ps, Liberty {expected:.1f} ps")
     return found
 
 
@@ -73,10 +75,11 @@ def library():
 def measured(library, tmp_path_factory):
     netlist = _built(ROOT / "build" / "extracted" / f"{CELL}.spice")
     folder = tmp_path_factory.mktemp("dq")
-    decks = [(folder / edge, d_to_q_deck(netlist, edge, predicted(library, edge)[0])) for edge in ("rise", "fall")]
+    keys = [(edge, point) for point in POINTS for edge in ("rise", "fall")]
+    decks = [(folder / f"{edge}_{at}", d_to_q_deck(netlist, edge, point, predicted(library, edge, point)[0]))
+             for at, (edge, point) in enumerate(keys)]
     results = spice.run_all(decks)
-    return {edge: (None if result.figure("dq") is None else result.figure("dq") * 1e12)
-            for edge, result in zip(("rise", "fall"), results)}
+    return {key: (None if result.figure("dq") is None else result.figure("dq") * 1e12) for key, result in zip(keys, results)}
 
 
 def test_d_to_q_at_each_edges_setup_agrees_with_the_liberty(library, measured):
@@ -112,13 +115,29 @@ def test_a_swapped_edge_fails_the_comparison(library, measured, kind):
     assert mismatches(planted, measured), f"swapped {kind} went unseen"
 
 
+def transposed_setup(library: liberty.Group) -> liberty.Group:
+    """The set-up tables with data slew and clock slew exchanged."""
+    group = next(t for t in library.one("cell", CELL).one("pin", "D").all("timing") if t.get("timing_type") == "setup_rising")
+    for entry in group.groups:
+        values = np.array([float(word) for word in entry.attributes["values"][0].replace(",", " ").split()])
+        size = int(round(len(values) ** 0.5))
+        entry.attributes["values"] = [", ".join(str(value) for value in values.reshape(size, size).T.flat)]
+    return library
+
+
 def test_a_doubled_setup_fails_the_comparison(measured):
     planted = doubled_setup(liberty.read_library(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib"))
-    assert len(mismatches(planted, measured)) == 2
+    assert len(mismatches(planted, measured)) == 2 * len(POINTS)
+
+
+def test_a_transposed_setup_fails_the_comparison(measured):
+    planted = transposed_setup(liberty.read_library(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib"))
+    assert [line for line in mismatches(planted, measured) if str(POINTS[1]) in line]
 
 
 def test_a_missing_figure_fails(library):
-    assert mismatches(library, {"rise": None, "fall": 300.0})
+    point = POINTS[0]
+    assert mismatches(library, {("rise", point): None, ("fall", point): 300.0})
 
 
 # Energy per bit against the Liberty's internal energies
@@ -137,24 +156,23 @@ def _passive(cell: liberty.Group, pin: str, when: str, edge: str, slew: float) -
 
 
 def hand_energy(library: liberty.Group, bits: list[int], vdd: float) -> float:
-    """pJ a cycle that the cell's own supply delivers, summed from the Liberty by counting events.
-
-    Each clock edge that moves Q costs the Q arc's energy and charges the load on a rise, every other
-    rising clock edge costs the CLK pin's rise with Q still, and every falling one its fall. D moves a
-    quarter period after the rising edge, while CLK is high, and the master follows at the next falling
-    edge, which together cost D's energy when CLK is low."""
+    """pJ a cycle that the cell's own supply delivers, summed from the Liberty group by group, each where its
+    `when` holds. D moves a quarter period after a rising clock edge, while CLK is high. When the new bit
+    differs from Q, the falling edge opens the master on it and the next rising edge moves Q, which costs
+    Q's arc and, on a rise, the load's C V^2; otherwise both clock edges leave Q where it is."""
     cell = library.one("cell", CELL)
     power = cell.one("pin", "Q").all("internal_power")[0]
     moved = {edge: liberty.table(power.all(f"{edge}_power")[0], library).at(BIT_SLEW_NS, LOAD_PF) for edge in ("rise", "fall")}
-    still = {edge: sum(_passive(cell, "CLK", when, edge, BIT_SLEW_NS) for when in ("D&Q", "!D&!Q")) / 2 for edge in ("rise", "fall")}
-    open_ = sum(_passive(cell, "D", "!CLK", edge, BIT_SLEW_NS) for edge in ("rise", "fall")) / 2
-    rises = sum(1 for before, after in zip(bits, bits[1:]) if after > before)
-    falls = sum(1 for before, after in zip(bits, bits[1:]) if after < before)
-    cycles = len(bits) - 1
-    total = (rises * (moved["rise"] + LOAD_PF * vdd ** 2) + falls * moved["fall"]
-             + (cycles - rises - falls) * still["rise"] + cycles * still["fall"]
-             + (rises + falls) * open_)
-    return total / cycles
+    total = 0.0
+    for before, after in zip(bits, bits[1:]):
+        held = liberty.condition({"D": after, "Q": before})
+        if after == before:
+            total += _passive(cell, "CLK", held, "rise", BIT_SLEW_NS) + _passive(cell, "CLK", held, "fall", BIT_SLEW_NS)
+            continue
+        edge = "rise" if after else "fall"
+        total += (_passive(cell, "D", "CLK", edge, BIT_SLEW_NS) + _passive(cell, "CLK", held, "fall", BIT_SLEW_NS)
+                  + moved[edge] + (LOAD_PF * vdd ** 2 if after else 0.0))
+    return total / (len(bits) - 1)
 
 
 def test_energy_per_bit_against_the_liberty_by_hand(library, tmp_path):

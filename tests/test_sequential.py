@@ -20,12 +20,12 @@ def _search(kind="setup", edge="rise") -> Search:
 
 # Reading a search
 
-def _printed(low=50e-12, high=50.4e-12, tqlow=None, tqhigh=None, reference=160e-12, phase=2) -> str:
+def _printed(low=50e-12, high=50.4e-12, tqlow=None, tqhigh=None, reference=160e-12, phase=2, failures=3) -> str:
     edge = _search().timeline()["edge"]
     tqlow = edge + 1.2 * reference if tqlow is None else tqlow
     tqhigh = edge + 1.05 * reference if tqhigh is None else tqhigh
     return (f"reference = {reference}\nlow = {low}\nhigh = {high}\ntqlow = {tqlow}\ntqhigh = {tqhigh}\n"
-            f"phase = {phase}\n")
+            f"phase = {phase}\nfailures = {failures}\n")
 
 
 def test_last_bracket_is_interpolated_on_clock_to_q():
@@ -65,10 +65,9 @@ def test_grid_order_and_warm_brackets():
     assert low < 20e-12 < high and high - low > 2 * sequential.bracket("hold", 20e-12, 0.01, 0.01)[1] - 40e-12
 
 
-def test_pulse_width_counts_the_ramps():
-    search = Search("width_low", "rise", 0.6, 0.05, 0.0, 1e-10)
-    assert search.value(0.0) == pytest.approx(1e-9)
-    assert _search().value(3e-11) == 3e-11
+def test_a_search_that_never_failed_is_refused():
+    with pytest.raises(CharacterisationError, match="no trial failed"):
+        sequential.read_search(_result(_printed(low=1e-12, high=1e-12, tqlow=-1, failures=0)), _search())
 
 
 def test_captured_bit_of_each_search():
@@ -83,7 +82,13 @@ def _transient(netlist: Path, search: Search, x: float, folder: Path) -> tuple[f
     text = sequential.search_deck(cells.circuit(CELL), TYPICAL, netlist, search)
     head, control = text.split(".control")
     t = search.timeline()
-    lines = [line for line in control.split("\n")[:40] if line.startswith(("let a0", "let a1", "alter @", "tran ", "meas "))]
+    head_lines = control.split("\n")
+    first = next(at for at, line in enumerate(head_lines) if line.startswith("meas tran qend"))
+    lines = [line for line in head_lines[:first + 1] if not line.startswith(("let x ", "let failures", "let tq", "let qend", "let ok",
+                                                                                "let low", "let high", "let step", "let floor",
+                                                                                "let ceiling", "let phase", "let tries",
+                                                                                "let reference", "let tqlow", "let tqhigh",
+                                                                                "set num_threads"))]
     deck = head + ".control\nset num_threads=1\n" + f"let x = {x!r}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
     result = spice.run(folder, deck)
     tq = result.figure("tq")
@@ -97,7 +102,7 @@ def schematic(tmp_path_factory):
     return path
 
 
-@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall"), ("width_low", "rise")])
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall"), ("width_low", "rise"), ("width_high", "fall")])
 def test_search_result_passes_and_a_picosecond_less_does_not(schematic, tmp_path, kind, edge):
     search = Search(kind, edge, 0.05, 0.05, *sequential.START[kind])
     result = spice.run(tmp_path / "search", sequential.search_deck(cells.circuit(CELL), TYPICAL, schematic, search))
@@ -108,6 +113,14 @@ def test_search_result_passes_and_a_picosecond_less_does_not(schematic, tmp_path
     assert at is not None and at <= sequential.PUSH_OUT * reference * 1.001 and abs(end - level) < 0.1 * TYPICAL.vdd
     short, end = _transient(schematic, search, found - 1e-12, tmp_path / "short")
     assert short is None or short > sequential.PUSH_OUT * reference or abs(end - level) > 0.1 * TYPICAL.vdd
+
+
+def test_a_slow_clock_pulse_is_searched_below_its_full_swing(schematic, tmp_path):
+    # at 600 ps of slew a full-swing pulse is already 1 ns wide, so the failure point lies in a triangle
+    search = Search("width_high", "rise", 0.6, 0.05, *sequential.START["width_high"])
+    result = spice.run(tmp_path, sequential.search_deck(cells.circuit(CELL), TYPICAL, schematic, search))
+    found = sequential.read_search(result, search)
+    assert 0 < found < sequential.ramp(0.6) and result.figure("failures") >= 1
 
 
 # Liberty and Verilog of a flip-flop

@@ -9,9 +9,9 @@ sign-off check ``routed`` takes the final database and GDS and confirms that
 the block uses every row cell as now drawn and is clean in the kit's DRC and
 in LVS.
 
-Every flip-flop of the block is currently the kit's ``sg13g2_dfrbpq_1``, with
-RESET_B tied high by a kit tie cell. It stands in for ``npl_dff_tg_1`` until
-that cell is drawn.
+Every flip-flop of the block is ``npl_dff_tg_1``. Before that cell existed the
+kit's ``sg13g2_dfrbpq_1`` stood in, with RESET_B tied high by a kit tie cell,
+and ``flow/netlist.py`` can still write that form.
 
 Ports
 -----
@@ -58,9 +58,9 @@ by the slices, so there is none.
 
 The netlist ``flow/naplait_block.v`` is written by ``flow/netlist.py`` and
 is not edited by hand. ``make block`` stops if the committed netlist differs
-from what the generator writes. To swap the flip-flop, set ``FLIP_FLOP`` in
-the generator to ``npl_dff_tg_1`` and run ``python3 flow/netlist.py``. Only
-the kit's flip-flop has a RESET_B pin, and the generator ties it high.
+from what the generator writes. ``FLIP_FLOP`` in the generator names the
+slices' flip-flop. Only the kit's flip-flop has a RESET_B pin, and the
+generator ties it high.
 
 Flow settings
 -------------
@@ -78,12 +78,17 @@ The settings that differ are listed below.
      - Reason
    * - ``CORNERS = slow typ``
      - every stage times both corners, so repair sees the slow one, where
-       the PRBS7 loop binds
+       the outputs and the PRBS7 loop bind
+   * - ``POST_GLOBAL_PLACE_TCL = flow/loop.tcl``
+     - the PRBS7 feedback nets are dont_touch from global placement on, so
+       repair cannot buffer the loop
    * - ``DONT_USE_CELLS += npl_* sg13g2_dfrbpq_2``
-     - synthesis and repair never map logic onto our cells, and the
-       stand-in flip-flop keeps its drive in every slice
+     - synthesis and repair never map logic onto our cells, and the kit's
+       flip-flop, where it stands in, keeps its drive in every slice
    * - ``SKIP_GATE_CLONING``, ``SKIP_PIN_SWAP``
      - our instances stay as the netlist has them, with the same pins
+   * - ``DONT_USE_CELLS += sg13g2_dlygate4sd3_1``
+     - hold repair can place a delay cell on the inputs (see Constraints)
    * - ``DIE_AREA``, ``CORE_AREA``
      - a core of 100 um or more, 20 um inside the die for the power ring,
        with its corner on the track grid
@@ -91,16 +96,12 @@ The settings that differ are listed below.
      - tracks at the technology LEF's pitches, where our pins' access
        points lie (the platform's file swaps them)
    * - ``POST_FINAL_REPORT_TCL = flow/corners.tcl``
-     - writes the slack at each corner and the slow corner's critical paths
+     - writes the port budgets, the slack at each corner by kind of path,
+       and the slow corner's critical paths
 
 Our Liberty has no footprints, and the platform matches footprints when it
 resizes, so no resize can turn one of our cells into a kit cell. The kit's
 cells serve the clock tree, the port buffers and the repair buffers.
-
-The SDC gives the inputs a fifth of the period as external delay. The
-outputs get none, because with the same budget there repair buffered the
-PRBS7 feedback to relieve PRBS_OUT, and the loop lost 75 ps at the slow
-corner.
 
 ``make block`` runs the flow from scratch under ``build/block`` with as many
 threads as ``nproc`` gives, and ``make test`` runs it before pytest and
@@ -112,11 +113,63 @@ the path is long. Idle OpenMP threads are set to sleep, because spinning
 threads stalled global placement for over a minute while other jobs shared
 the cores.
 
+Constraints
+-----------
+
+``flow/constraint.sdc`` states the block's interface at its ports, with the
+clock ideal at CLK. Every data port gets a fifth of the period, 133.3 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Ports
+     - Maximum
+     - Minimum
+     - Meaning
+   * - LOAD, D[7:0]
+     - 133.3 ps
+     - 0
+     - an input settles a fifth of the period after the edge at the latest,
+       and may change at the edge itself
+   * - PRBS_OUT, SER_OUT
+     - 133.3 ps
+     - 0
+     - the receiver takes a fifth of the period as set-up and needs no hold
+
+The clock tree's insertion delay, about 275 ps at the slow corner, is the
+block's own and counts against both budgets. The SDC sets no load at the
+outputs and no driving cell at the inputs.
+
+Under these budgets both outputs miss the period at the slow corner, and
+``signoff/pending`` lists that as ``plan:block:output_timing``. Each output
+path is a flip-flop, its port buffer and the pin, so repair can do little
+more there than size up the buffer.
+
+Repair must not reach into the PRBS7 loop for PRBS_OUT. Even with no output
+budget at all it buffered Q7 of the feedback, which cost the loop 117.8 ps.
+The hook ``flow/loop.tcl`` therefore sets dont_touch on the three nets of
+the loop (Q6 and Q7 into the XOR2, and the XOR2 into slice 1), and on
+nothing else. It runs after global placement, once the port buffers are in,
+so that PRBS_OUT keeps its buffer like SER_OUT and a load at the pin stays
+off the loop. ``tests/test_block.py`` fails if any cell sits on those nets
+in the routed netlist.
+
+A minimum input delay of 0 leaves the inputs' hold checks about 0.1 ns
+short, because the inputs arrive before the clock has crossed its tree.
+Hold repair picks the kit's slowest delay cell, ``sg13g2_dlygate4sd3_1``
+with about 590 ps at the slow corner, and inserts a hold buffer only where
+the path has that much set-up slack to give. No input path has, so with that
+cell allowed repair inserted nothing and the routed block failed hold by
+about 0.09 ns. With it on the dont-use list, repair places
+``sg13g2_dlygate4sd2_1`` on each D input instead.
+
 Results
 -------
 
-The figures below come from run 3 of the table under Runs. The flow sets no
-seed of its own (OR_SEED), and run 1 on two cores gave the same report.
+The figures below come from run 2 of the table under Runs, with
+``npl_dff_tg_1`` in every slice. The flow sets no seed of its own (OR_SEED),
+and run 1 on two cores gave the same databases, netlist and timing report.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +182,9 @@ seed of its own (OR_SEED), and run 1 on two cores gave the same report.
    * - Core
      - 100.80 um by 102.06 um, 27 rows of 210 sites
    * - Utilisation
-     - 13 % (1374 um2 of cells in 10288 um2 of core)
+     - 11 % (1101 um2 of cells in 10288 um2 of core)
    * - Wire length
-     - 1308 um on Metal2 and Metal3, 289 vias
+     - 1250 um on Metal2, Metal3 and Metal4, 289 vias
 
 .. list-table:: Cells, fill aside
    :header-rows: 1
@@ -140,71 +193,86 @@ seed of its own (OR_SEED), and run 1 on two cores gave the same report.
    * - Cell
      - Count
      - Use
+   * - npl_dff_tg_1
+     - 15
+     - every slice's flip-flop
    * - npl_mux2_1
      - 14
      - PRBS7 slices 2 to 7, SER8 slices 1 to 8
    * - npl_xor2_1
      - 1
      - PRBS7 feedback
-   * - sg13g2_dfrbpq_1
-     - 15
-     - every slice's flip-flop
    * - sg13g2_tiehi, sg13g2_tielo
-     - 21, 1
-     - RESET_B, the PRBS7 seed and the SER8 shift-in, one tie per load
+     - 6, 1
+     - the PRBS7 seed and the SER8 shift-in, one tie per load
    * - sg13g2_buf_4
-     - 5
+     - 6
      - clock tree
-   * - sg13g2_inv_1
-     - 1
-     - clock tree load balancing
-   * - sg13g2_buf_1, sg13g2_buf_2
-     - 10, 1
-     - port buffers
-   * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_8
-     - 2, 1, 1
-     - repair buffers
+   * - sg13g2_buf_4
+     - 2
+     - LOAD's fanout
+   * - sg13g2_buf_1
+     - 9
+     - input port buffers
+   * - sg13g2_buf_2
+     - 2
+     - output port buffers, sized up by repair
+   * - sg13g2_dlygate4sd2_1
+     - 8
+     - hold buffers on D[7:0]
 
-The rest of the core is filled with the platform's fill and decap cells (35
-sg13g2_fill_1, 26 sg13g2_fill_2, 20 sg13g2_decap_4 and 678 sg13g2_decap_8).
+The rest of the core is filled with the platform's fill and decap cells (22
+sg13g2_fill_1, 19 sg13g2_fill_2, 17 sg13g2_decap_4 and 705 sg13g2_decap_8).
 
-The detailed router found one Metal3 spacing violation after iteration 0 and
-none after iteration 1, where it stopped.
+The detailed router found 2, 2 and 1 violations after iterations 0, 1 and 2,
+and none after the guide-tiles iteration that followed, where it stopped.
 
-.. list-table:: Worst slack
+.. list-table:: Worst slack under the budgets of Constraints
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 28 18 18 18 18
 
-   * - Corner
-     - Setup
-     - Hold
-     - Setup endpoint
-   * - slow_1p08V_125C
-     - -43.0 ps
-     - 85.0 ps
-     - PRBS_OUT
-   * - typ_1p20V_25C
-     - 224.1 ps
-     - 107.6 ps
-     - PRBS_OUT
+   * - Paths
+     - Setup, slow
+     - Hold, slow
+     - Setup, typ
+     - Hold, typ
+   * - inputs to flip-flops
+     - 192.5 ps
+     - 109.3 ps
+     - 319.5 ps
+     - 69.8 ps
+   * - flip-flops to flip-flops
+     - 196.0 ps
+     - 321.1 ps
+     - 374.7 ps
+     - 200.2 ps
+   * - flip-flops to PRBS_OUT
+     - -112.8 ps
+     - 642.1 ps
+     - 131.1 ps
+     - 399.3 ps
+   * - flip-flops to SER_OUT
+     - -94.0 ps
+     - 611.9 ps
+     - 141.6 ps
+     - 381.9 ps
 
-At the slow corner the worst setup path runs from the last PRBS7 flip-flop
-through its port buffer to PRBS_OUT. It takes 278.7 ps of clock latency,
-301.9 ps of clock to Q and 129.0 ps in the buffer, which the period cannot
-hold with no latency on the capturing side. The PRBS7 loop itself (slice 6
-through the XOR2 into slice 1) meets the period with 38.5 ps to spare: 311.4
-ps of clock to Q, 119.6 ps in ``npl_xor2_1`` and 197.0 ps of set-up. The kit's
-flip-flop takes 508 ps of that, against the 400 ps that the row
-dff_tg_overhead allows ``npl_dff_tg_1``. ``flow/block_timing.rpt`` holds the
-timing report of run 3.
+The slow corner is slow_1p08V_125C and the typical one typ_1p20V_25C. At the
+slow corner the worst setup path runs from slice 7 of PRBS7 through its port
+buffer to PRBS_OUT. It takes 275.9 ps of clock latency, 258.6 ps of clock to
+Q and 111.6 ps in the buffer, and arrives at 646.2 ps, where the output
+budget requires 533.4 ps. SER_OUT's path is alike, with 237.0 ps of clock to
+Q. The worst hold path runs from LOAD through its input buffer, a fanout
+buffer and a MUX2 of SER8.
 
-Sign-off
---------
-
-The routed check of run 4 passed uses of ``npl_mux2_1`` and ``npl_xor2_1`` as
-now drawn, LVS with 2256 devices matched, and the kit's KLayout DRC with no
-violation, over 832 instances. It failed only on the row naplait:routed of
-``signoff/pending``, under which nothing fails any more.
+The PRBS7 loop holds no buffer and meets the period with 196.0 ps to spare
+at the slow corner. Its worst path runs from slice 6 through the XOR2 into
+slice 1, with 262.7 ps of clock to Q and 135.9 ps in ``npl_xor2_1``. The
+clock reaches the launching flip-flop after 274.3 ps and the capturing one
+after 276.2 ps, with a slew of 56 ps at its pin, and the flip-flop needs
+73.7 ps of set-up. OpenSTA prints that set-up as -73.7 ps on the line
+``library setup time``, because it subtracts it from the required time.
+``flow/block_timing.rpt`` holds the timing report of run 2.
 
 Runs
 ----
@@ -219,22 +287,17 @@ Runs
      - Started (``date``)
    * - 1
      - ``taskset -c 0,1 make block``
-     - 58 s
-     - Sat Dec 19 22:34:36 UTC 2026
+     - 57 s
+     - Sat Dec 19 23:48:30 UTC 2026
    * - 2
-     - ``taskset -c 0,1 signoff run signoff/naplait.toml --only routed -v``
-     - 20 s
-     - Sat Dec 19 22:35:34 UTC 2026
-   * - 3
      - ``make block`` (8 cores)
-     - 64 s
-     - Sat Dec 19 22:35:56 UTC 2026
-   * - 4
+     - 58 s
+     - Sat Dec 19 23:49:28 UTC 2026
+   * - 3
      - ``signoff run signoff/naplait.toml --only routed -v`` (8 cores)
-     - 22 s
-     - Sat Dec 19 22:37:00 UTC 2026
+     - 14 s
+     - Sat Dec 19 23:50:27 UTC 2026
 
-About 19 s of ``make block`` is the tools' own work. Most of the rest is the
+About 15 s of ``make block`` is the tools' own work. Most of the rest is the
 start-up of the flow's make and of each OpenROAD step, so the time hardly
-depends on the number of cores. Run 2 judged the block of run 1, and run 4
-that of run 3. Other jobs shared the machine during all four runs.
+depends on the number of cores. Run 3 judged the block of run 2.

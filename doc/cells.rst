@@ -234,8 +234,185 @@ for this arc).
 Flip-flops
 ----------
 
-The flip-flops are not built yet. The C2MOS and TSPC flip-flops will follow
-the rules below.
+Every flip-flop of the library is a rising-edge D flip-flop without reset,
+with the pins D, CLK and Q. D drives transistor gates only, and Q is driven
+by a static inverter that sits outside every feedback loop, so a load or a
+coupled neighbour on Q can never disturb the stored bit. CLK drives one local
+inverter, so the pin's capacitance stays small and the cell makes its own
+clock phases.
+
+npl_dff_tg_1
+~~~~~~~~~~~~
+
+The static master-slave flip-flop with transmission gates of Designing
+Sequential Logic Circuits, section 6.2.4. It has 24 transistors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Stage
+     - Transistors
+     - Function
+   * - clock inverters
+     - 4
+     - cb = !CLK, c = !cb
+   * - D inverter
+     - 2
+     - dn = !D, so that D reaches gates only
+   * - master gate
+     - 2
+     - passes dn to m1 while CLK is low (PMOS on c, NMOS on cb)
+   * - master inverter
+     - 2
+     - m2 = !m1
+   * - master keeper
+     - 4
+     - clocked inverter from m2 back to m1, on while CLK is high
+   * - slave gate
+     - 2
+     - passes m2 to s1 while CLK is high (PMOS on cb, NMOS on c)
+   * - slave inverter
+     - 2
+     - s2 = !s1
+   * - slave keeper
+     - 4
+     - clocked inverter from s2 back to s1, on while CLK is low
+   * - output inverter
+     - 2
+     - Q = !s2
+
+While CLK is low the master follows D and the slave holds. The rising edge
+shuts the master gate and turns its keeper on, and opens the slave, so Q
+takes the value that D had just before the edge. The keepers are clocked
+inverters rather than plain weak inverters, so a transmission gate never
+fights a keeper that is still driving the old value, and the keepers can stay
+at the 0.30 um width floor. The path from D to Q passes four inverting
+stages (D inverter, master inverter, slave inverter, output inverter) and two
+transmission gates. Both phases come from the cell's own inverters. The slave
+gate's PMOS opens on cb, one inverter after CLK, and its NMOS on c, one
+inverter later.
+
+The seed sizing puts the widest devices that the rows hold (PMOS 1.24 um,
+NMOS 0.96 um) on the clock and data paths and the keepers at the floor. The
+specification allows 400 ps of overhead (clock to Q plus set-up at the
+optimum, the flip-flop's share of the cycle in Eq. (6.1) of the textbook
+chapter) at the slow corner, and the kit's sg13g2_dfrbpq_1, whose reset
+gates sit in both latches, takes 517 ps on the same bench. Narrower data-path
+devices of 0.42 um, as in the kit's cell, came out near that row on the
+schematic, so the seed starts wide and leaves the sizing loop room to shrink.
+
+The cell is 17 sites wide (8.16 um, 30.85 um2, against the area goal of
+39.19 um2) and keeps the circuit's order from left to right: the CLK
+inverter, the second clock inverter, D's inverter, then the master
+transmission gate, the keeper's clock and data columns, the master inverter,
+the same three columns for the slave, and the slave and output inverters.
+Both rows share that order, so dn, m1, m2 and s1 each sit in one diffusion
+gap under both their PMOS and NMOS. The diffusion breaks only after the
+second clock inverter and after the slave inverter, because c and s2 are
+drains that no other device shares. The transmission gates and the keepers'
+clocked devices are split gate columns, whose poly is cut between the rows
+so that each half carries its own row's clock phase. Each transmission gate
+joins one half to its keeper by a poly jog between the rows and gives the
+other half its own contact, which is why the transmission gates' PMOS are
+1.11 um rather than the row's 1.24 um. cb runs on a Metal1 track under the
+VDD contacts and c on one above the NMOS contacts. dn, m1, m2 and s1 cross
+between the rows in short Metal2 jumpers, and s1 reaches the slave
+inverter's gate in Metal2 over the slave keeper's clock wiring, so the LEF
+declares that Metal2 as an obstruction. Every 10 % width move draws without
+a new plan except the transmission gates' PMOS at 110 %, and
+``tests/test_dff_tg_layout.py`` runs the kit's DRC on all the others in one
+run.
+
+Its figures against the kit's flip-flop are below. Ours come from the
+committed Liberty and the extracted cell, the kit's from its own Liberty and
+its schematic netlist (no wiring), and both were printed by
+``benches/cases/dff_table.py`` (Sat Dec 19 23:49 UTC 2026, on the library
+of this commit). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold at
+100 ps data and clock slews, for rising and falling D. Overhead is the
+``dff_tg`` bench (50 ps slews, 10 fF, worse D edge). Energy per bit is the
+supply energy per cycle with the PRBS7 sequence on D at 1.5 GHz and 10 fF on
+Q, with CLK and D from sg13g2_inv_1 on the measured supply
+(``naplait.energy``). Leakage is the mean over the Liberty's states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Figure
+     - npl_dff_tg_1, typ
+     - sg13g2_dfrbpq_1, typ
+     - npl_dff_tg_1, slow
+     - sg13g2_dfrbpq_1, slow
+   * - Sites, area
+     - 17, 30.85 um2
+     - 27, 48.99 um2
+     - 17, 30.85 um2
+     - 27, 48.99 um2
+   * - Clock to Q, rise / fall
+     - 163 / 167 ps
+     - 198 / 191 ps
+     - 248 / 258 ps
+     - 300 / 295 ps
+   * - Set-up, rise / fall
+     - 48 / 26 ps
+     - 127 / 121 ps
+     - 72 / 42 ps
+     - 208 / 187 ps
+   * - Hold, rise / fall
+     - -18 / 8 ps
+     - -72 / -43 ps
+     - -21 / 13 ps
+     - -115 / -58 ps
+   * - Overhead
+     - 215 ps
+     - 324 ps
+     - 331 ps
+     - 517 ps
+   * - Energy per bit
+     - 54.0 fJ
+     - 45.1 fJ
+     - 43.6 fJ
+     - 36.1 fJ
+   * - CLK / D capacitance
+     - 3.71 / 3.64 fF
+     - 2.77 / 1.42 fF
+     - 3.40 / 3.50 fF
+     - 2.59 / 1.35 fF
+   * - Leakage
+     - 513 pW
+     - 511 pW
+     - 2774 pW
+     - 2384 pW
+
+Our flip-flop is 37 % smaller, its overhead is about a third lower, and it
+spends 20 % more energy per bit. The extra energy comes with the wide seed
+devices, which also make the CLK and D pins larger. The kit's cell has the
+more negative hold times. The sizing loop judges width moves on energy, so
+the seed's energy is where it will gain.
+
+Set-up, hold and the least pulse widths come from bisections on the
+extracted netlist, one ngspice run each (``naplait/sequential.py``). A
+constraint holds while Q takes the right value no later than 110 % of its
+settled clock to Q, and the last bracket (under 0.5 ps) is interpolated on
+clock to Q. Each search starts around its neighbour's result on the grid.
+The constraint grid is 10, 100 and 600 ps of data by clock slew, and the
+pulse widths are taken at 10, 50, 200 and 600 ps of clock slew. At the
+slower clock slews the least pulse is narrower than a full-swing ramp, so
+the search shapes it as a triangle that turns back short of the rail.
+Leakage is
+a DC solution per state (D, CLK and the stored bit), seeded with each net's
+level at the end of a transient that stored the bit, because the keepers'
+stack nodes float and take hundreds of nanoseconds to settle in a transient.
+It counts every source, the inputs' gate current too. The CLK pin's energy
+is given for D = Q at both levels (Q still on both edges) and for D against
+Q, where the falling edge opens the master on the new bit and the rising
+edge's energy sits on Q's arc, so that group's rise is zero. D's energy is
+given with CLK high (only the D inverter switches) and low (the master
+follows).
+
+The C2MOS and TSPC flip-flops are not built yet. They will follow the rules
+below.
 
 **npl_dff_c2mos_1.** Two clocked-CMOS latches in series are non-inverting, so
 the second latch's output could be pin Q, but then Q is a storage node that

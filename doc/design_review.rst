@@ -21,6 +21,13 @@ changes against the plan and reported rows 17 to 22. That review read the
 drawings, the Liberty files and the code, and ran the layout engine and
 KLayout's space check; it ran no simulation.
 
+Rows 23 to 27 are the second round of the plan's own review (its findings 13
+to 17), with the tests and runs that now cover them. The work that built the
+routed block and npl_dff_tg_1 was then read by one more fresh reviewer, who
+took the flow and the sequential characterisation against the plan, ran
+single decks, OpenSTA and Icarus in a copy of the project, and reported rows
+28 to 33.
+
 Several fixes concern parts that are not built yet: the flip-flops, the SR
 latch and its ``sr_ratio`` bench, the sizing loop, the demonstrator arrays
 and their stream bench, the routed block with ``flow/tapcell.tcl`` and
@@ -66,10 +73,17 @@ together with those parts.
        and its fill list holds decap cells that break M1.b.
      - major
      - ``flow/tapcell.tcl`` places npl_tap_1 and then cuts rows, and
-       FILL_CELLS names our fill cells alone.
-     - Test that the tapcell stage's database holds npl_tap_1, and signoff's
-       routed check.
-     - Not built yet. Comes with the routed block.
+       FILL_CELLS names our fill cells alone. Later corrected (the plan's
+       review, "Later correction"): a held-out routed block with the
+       platform's decap cells was clean, so FILL_CELLS keeps the platform's
+       list, and the platform's tap script serves while every logic cell
+       carries its own ties.
+     - signoff's routed check on the block of ``doc/block.rst``, which keeps
+       the platform's tap script and fill list; a test that the tapcell
+       stage's database holds npl_tap_1.
+     - The routed check passes in every CI run with the platform's fill and
+       decap cells (``doc/block.rst``). ``flow/tapcell.tcl`` and its test
+       come with npl_tap_1 (``signoff/pending``, plan:block:tapcell).
    * - 4
      - With S, R and CLK high both pull-down stacks act, Q and QN sit near
        0.2 V, and the state after release depends on input order, so a
@@ -123,8 +137,10 @@ together with those parts.
        copy still passes ``signoff run --only rebuilt``) and
        ``tests/test_verilog.py`` (specify block from the committed typical
        Liberty).
-     - Both tests exist. The interpolated set-up is not built yet and comes
-       with the flip-flops, since XOR2 and MUX2 have no set-up.
+     - Both tests exist. The set-up, hold and pulse-width searches of
+       ``naplait/sequential.py`` interpolate their last bracket (under
+       0.5 ps) on clock to Q; ``tests/test_sequential.py`` covers the
+       interpolation and a picosecond short of each result failing.
    * - 9
      - A seed that misses its target has no accepted move and is returned, a
        candidate that breaks the latch stops the whole run, and widths under
@@ -159,8 +175,11 @@ together with those parts.
        part, and every stage logs its wall time.
      - CI run pinned to two cores that logs each stage's time against the
        plan's table.
-     - Not built yet. Comes with the flip-flops, the stream bench and the
-       faults, which make up most of the budget.
+     - Bisections start from the neighbouring grid point and every stage
+       logs its time (``build/stages.txt``). The stage times of a CI run on
+       eight cores and of one pinned to two cores are in the closing note of
+       the work that built npl_dff_tg_1. The stream bench and two faults are
+       not built yet.
    * - 12
      - A Via1 pad on the tracks at y = 0.42 um and 3.36 um is 0.055 um from a
        rail (M1.b asks 0.18 um), and the platform's tracks use other
@@ -171,8 +190,8 @@ together with those parts.
        Metal5).
      - Pin-access unit test in ``tests/test_template.py`` (two legal access
        points for every signal pin), and signoff's routed check.
-     - Unit test exists. The routed check is not built yet and comes with
-       the routed block.
+     - Unit test exists. The block flow uses ``flow/make_tracks.tcl``, and
+       signoff's routed check passes on it in every CI run.
    * - 13
      - A MUX2 of two transmission gates wins on sites and supply energy, and
        passes its row from an ideal source. In a block the driver of A0 also
@@ -293,4 +312,135 @@ together with those parts.
      - minor
      - Corrected.
      - None needed.
+     - Fixed.
+   * - 23
+     - The plan's second round, finding 13. The rows are taken at 10 fF and
+       50 ps slews, and nothing bounds how fast Q slows with load, so the
+       loop could spend the PRBS7 path's slack under the slices' real loads.
+     - major
+     - The locked row prbs7_loop_period and its bench ``prbs7_path``, which
+       the loop will take as a target for npl_dff_tg_1 and npl_xor2_1.
+     - ``benches/prbs7_path.sp`` in signoff's spec check at both corners
+       (two rings of npl_dff_tg_1 and npl_xor2_1 with an XOR2 input, a MUX2
+       data input and 5 fF on each Q), and ``tests/test_dff_benches.py``.
+     - The row passes at both corners. The loop's use of it comes with the
+       sizing loop.
+   * - 24
+     - The plan's second round, finding 14. The budget table did not close
+       against the issues' bounds.
+     - major
+     - The routed block's measured time and the loop's CI run in the table,
+       and each stage's logged time.
+     - A CI run on eight cores and one pinned to two cores, each stage's
+       time from ``build/stages.txt``.
+     - Measured for the present library (closing note). The loop's CI run
+       comes with the sizing loop.
+   * - 25
+     - The plan's second round, finding 15. Energy per bit from ideal sources
+       leaves out the charge of the CLK pin, about 4 fJ a cycle on the kit's
+       flip-flop.
+     - major
+     - CLK and D are driven through sg13g2_inv_1 on the measured supply.
+     - ``naplait.energy.energy_per_bit``, with its hand calculation on ideal
+       switches in ``tests/test_dff_benches.py``, and
+       ``tests/test_flop_liberty.py``, which sums the Liberty's internal
+       energies by hand over the same PRBS7 bits and compares the cell's own
+       supply to 5 % (see row 28).
+     - Both tests exist.
+   * - 26
+     - The plan's second round, finding 16. Width moves add no site, so
+       "delay gained per site" divides by zero for every upsizing width move.
+     - minor
+     - Width moves ranked by delay gained per energy added, column moves only
+       when no width move reaches the target.
+     - The loop's test of a seed at 101 % of a row.
+     - Not built yet. Comes with the sizing loop.
+   * - 27
+     - The plan's second round, finding 17. The least D-to-Q delay exceeds
+       clock to Q plus set-up by the push-out that the set-up allows, more
+       than the difference between the D edges, so a sum cannot show a
+       swapped edge.
+     - minor
+     - For each D edge, D to Q at that edge's Liberty set-up against the
+       set-up plus 110 % of that edge's clock to Q.
+     - ``tests/test_flop_liberty.py``, at 100 ps data and clock slews (a
+       point of both grids), to 1 ps, with the set-up tables swapped, the
+       clock-to-Q tables swapped and the set-up doubled, each failing.
+     - The test exists. At that point the two edges' set-ups lie about
+       21 ps apart and their clock to Q about 5 ps (typical corner), so both
+       swaps show.
+   * - 28
+     - Fresh review of the flow and the sequential characterisation, finding
+       1. The CLK pin's energy was given only for D equal to Q, so a falling
+       clock edge after D moved while CLK was high (64 of 127 cycles of
+       PRBS7) had no group. It costs 24.8 fJ against 16.0 fJ with D equal to
+       Q (typical, 50 ps), and a sum by each group's ``when`` fell 30 % short
+       of the cell's supply. The hand check had reached 2.4 % only by
+       counting D's edges at the energy for CLK low.
+     - major
+     - Groups ``D&!Q`` and ``!D&Q`` on the CLK pin, their fall measured after
+       D moved while CLK was high, their rise zero because Q's arc carries
+       that edge, as in the kit's Liberty. The hand sum takes each group only
+       where its ``when`` holds.
+     - ``tests/test_flop_liberty.py``, energy per bit against the Liberty
+       summed group by group, to 5 %.
+     - Fixed. The sum agrees to 1.4 % at the typical corner.
+   * - 29
+     - Finding 2. The block's SDC gave the outputs no budget, so its setup
+       slack held only for that reason, repair still put a buffer into the
+       PRBS7 feedback (117.8 ps), and one input delay served both min and max,
+       which hid hold misses at SER8 inputs that may change at the clock
+       edge.
+     - major
+     - A stated output budget with the misses listed in ``signoff/pending``,
+       separate min and max input delays, and the PRBS7 feedback nets kept
+       free of repair buffers.
+     - ``flow/corners.tcl`` slack under those budgets, a test that no buffer
+       sits on the feedback nets in the routed netlist, and an Icarus test of
+       the block's PRBS7 and SER8 logic.
+     - See ``doc/block.rst`` and ``signoff/pending`` for the state of this
+       work.
+   * - 30
+     - Finding 3. At 200 and 600 ps of clock slew the pulse-width search
+       stopped at the full-swing ramp with no failing trial, so the table
+       held the ramp itself, at least 30 % above the real limit (a 233 ps
+       pulse still stored the bit where the table said 333 ps).
+     - minor
+     - Pulses narrower than a ramp turn back short of the rail at the
+       clock's slope, the search runs on the 50 % width, and a search that
+       never saw a failing trial is refused.
+     - ``tests/test_sequential.py``: a 600 ps slew pulse searched below its
+       full swing, a search without a failure refused, and a picosecond short
+       of the high and the low pulse failing.
+     - Fixed. The slow corner's widths at 200 and 600 ps are now 228 and
+       402 ps for the high pulse.
+   * - 31
+     - Finding 4. The flip-flop's leakage counted VDD alone, while the plan
+       asks for all supplies. A high input's source delivers about 34 pW of
+       gate current at the typical corner, so D&CLK&Q read 402 pW against
+       469 pW.
+     - minor
+     - Leakage sums every source of each state's operating point, as the
+       combinational cells' does.
+     - signoff's arcs check (three leakage states at each corner), which now
+       passes with the input sources counted.
+     - Fixed.
+   * - 32
+     - Finding 5. Every check of the constraint tables read a point on their
+       diagonal, so transposed set-up and hold tables passed our tests.
+     - minor
+     - A second point off the diagonal (600 ps data slew, 10 ps clock slew).
+     - ``tests/test_flop_liberty.py``, with a transposed set-up table
+       failing at that point.
+     - Fixed for set-up. Hold has no D-to-Q cross-check of its own, and
+       signoff's arcs check samples its off-diagonal point.
+   * - 33
+     - Finding 6. ``doc/block.rst`` still described the kit's flip-flop after
+       the block changed, and read the report's -73.8 ps as a negative
+       set-up, where OpenSTA prints the set-up subtracted from the required
+       time.
+     - minor
+     - The document rewritten for the run with npl_dff_tg_1, with the sign
+       corrected.
+     - None beyond reading.
      - Fixed.

@@ -24,8 +24,11 @@ export ADDITIONAL_GDS = $(patsubst $(PROJECT)/build/lef/%.lef,$(PROJECT)/build/g
 export ADDITIONAL_TYP_LIBS = $(word 1,$(NAPLAIT_LIBS))
 export ADDITIONAL_SLOW_LIBS = $(word 2,$(NAPLAIT_LIBS))
 
-# Both corners in every stage, so repair sees the slow one, where the PRBS7 loop binds
+# Both corners in every stage, so repair sees the slow one, where the outputs and the PRBS7 loop bind
 export CORNERS = slow typ
+
+# The PRBS7 feedback nets are dont_touch from global placement on, after the port buffers are in
+export POST_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/loop.tcl
 
 # Our instances stay as the netlist has them. Our Liberty has no footprints, so with the platform's
 # MATCH_CELL_FOOTPRINT no resize can swap one of ours for a kit cell, and dont-use keeps the tools
@@ -34,6 +37,10 @@ export CORNERS = slow typ
 export DONT_USE_CELLS += npl_* sg13g2_dfrbpq_2
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
+
+# Hold repair takes the kit's slowest delay cell, 590 ps at the slow corner, which is more than the
+# set-up slack of any input path, so it inserted nothing. Without it, repair takes dlygate4sd2.
+export DONT_USE_CELLS += sg13g2_dlygate4sd3_1
 
 # Core of 100.8 um by 27 rows, at least 20 um inside the die for the power ring. Its corner lies on
 # the 0.48 um and 0.42 um track grid, so every pin's access points fall on tracks in both flips.

@@ -2,12 +2,15 @@ current_design naplait_block
 
 # Bit period at 1.5 Gb/s
 set clk_period 0.6667
+# External budget at every data port
 set clk_io_pct 0.2
 
 create_clock -name clk -period $clk_period [get_ports CLK]
 
-set_input_delay [expr $clk_period * $clk_io_pct] -clock clk [all_inputs -no_clocks]
+# Inputs settle a fifth of the period after the edge and may change at the edge itself
+set_input_delay -max [expr $clk_period * $clk_io_pct] -clock clk [all_inputs -no_clocks]
+set_input_delay -min 0 -clock clk [all_inputs -no_clocks]
 
-# The serial outputs get no external budget. With a fifth of the period there, repair buffered
-# the PRBS7 feedback to relieve PRBS_OUT and cost the loop 75 ps at the slow corner.
-set_output_delay 0 -clock clk [all_outputs]
+# The receiver takes a fifth of the period as set-up and needs no hold
+set_output_delay -max [expr $clk_period * $clk_io_pct] -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]

@@ -12,20 +12,25 @@ come from `sizing/CELL.toml`. From that description the generator writes the GDS
 the circuit alone, the schematic. Each cell is then extracted, simulated in ngspice at the typical and
 the slow corner, and written out as Liberty and Verilog.
 
-| Cell | Function | Sites | Area | Delay at the slow corner | Kit cell on the same bench |
+| Cell | Function | Sites | Area | Delay or overhead at the slow corner | Kit cell on the same bench |
 | --- | --- | --- | --- | --- | --- |
 | npl_xor2_1 | X = A ^ B | 10 | 18.14 um2 | 157 ps | sg13g2_xor2_1, 8 sites, 208 ps |
 | npl_mux2_1 | X = S ? A1 : A0 | 10 | 18.14 um2 | 162 ps | sg13g2_mux2_1, 10 sites, 220 ps |
+| npl_dff_tg_1 | D flip-flop, rising edge | 17 | 30.85 um2 | 331 ps | sg13g2_dfrbpq_1 (with reset), 27 sites, 517 ps |
 
 The delays are the worst data arc at a 50 ps input slew into 10 fF at ss, 1.08 V and 125 C, which the
-specification bounds at 180 ps. Ours come from `signoff sim` on the extracted cells, the kit's from
-`benches/cases/kit_cells.sh` on the kit's schematic netlists. Both cells pass drc, abutment, lvs, pex,
-lef, original, logic, liberty, arcs and rebuilt, and their delay rows at both corners, and the routed
-block of `doc/block.rst` passes the routed check. npl_mux2_1 has the kit cell's width. npl_xor2_1 is
-two sites wider than the kit's cell, whose form misses the 180 ps row, so its area goal stays open.
+specification bounds at 180 ps. The flip-flop's figure is its overhead, the least D-to-Q delay over the
+data arrival time at 50 ps slews into 10 fF, which the specification bounds at 400 ps. Ours come from
+`signoff sim` on the extracted cells, the kit's from `benches/cases/kit_cells.sh` and
+`benches/cases/dff_table.py` on the kit's schematic netlists. All three cells pass drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs and rebuilt, and their rows at both corners, and the routed
+block of `doc/block.rst`, whose flip-flops are npl_dff_tg_1, passes the routed check. npl_mux2_1 has
+the kit cell's width. npl_xor2_1 is two sites wider than the kit's cell, whose form misses the 180 ps
+row, so its area goal stays open.
 
-The flip-flops, the clocked SR latch, the drive-2 cells, tap and fill and the demonstrator arrays are
-not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes the circuits, and
+The C2MOS and TSPC flip-flops, the clocked SR latch, the drive-2 cells, tap and fill and the
+demonstrator arrays are not built yet, and the sizes in `sizing/` are hand seeds until the sizing loop
+exists; `signoff/pending` lists each of them. `doc/cells.rst` describes the circuits, and
 `doc/design_review.rst` the review of the plan.
 
 ## Tools

@@ -8,7 +8,6 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -419,14 +418,7 @@ def characterise_flops(names: list[str], netlist_dir: Path, corners: list[spice.
     if not work:
         return {}
     work.sort(key=lambda task: 0 if task.__name__ == "chain" else 1)
-    with ThreadPoolExecutor(max_workers=workers or spice.jobs()) as pool:
-        futures = [pool.submit(task) for task in work]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in futures:
-            if future.done() and future.exception():
-                for other in futures:
-                    other.cancel()
-                raise future.exception()
+    spice.run_calls(work, workers)
     return {(name, corner_name): sequential.cell(cells.circuit(name), spice.corner(corner_name), found, areas[name])
             for (name, corner_name), found in runs.items()}
 

@@ -244,14 +244,8 @@ def check(library: Library) -> None:
                 for table_name in names:
                     if table_name not in tables:
                         raise LibertyError(f"{label}: no {table_name} table")
+                    _check_values(f"{label}: {table_name}", tables[table_name], shape)
                     values = np.array(tables[table_name], dtype=object)
-                    if values.shape != shape:
-                        raise LibertyError(f"{label}: {table_name} is {values.shape}, not {shape}")
-                    for value in values.flat:
-                        try:
-                            number(value)
-                        except LibertyError as error:
-                            raise LibertyError(f"{label}: {table_name}: {error}") from None
                     if table_name.endswith("transition") and min(values.flat) <= 0:
                         raise LibertyError(f"{label}: {table_name} holds a slew of zero or less")
 

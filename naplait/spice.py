@@ -223,14 +223,10 @@ def run(folder: Path, text: str, step_limit: int = STEP_LIMIT, kit: str = KIT) -
     return parse(deck, stdout, stderr, done.returncode, step_limit)
 
 
-def run_all(decks: list[tuple[Path, str]], workers: int | None = None, step_limit: int = STEP_LIMIT) -> list[Result]:
-    """Run (folder, text) pairs on a pool; results in the given order. The first tool failure stops the lot."""
-    folders = [Path(folder).resolve() for folder, _ in decks]
-    if len(set(folders)) != len(folders):
-        raise ValueError("two decks share a run folder")
-    workers = workers or jobs()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, folder, text, step_limit) for folder, text in decks]
+def run_calls(calls: list, workers: int | None = None) -> list:
+    """Each call on a pool, results in the given order. The first exception stops the lot."""
+    with ThreadPoolExecutor(max_workers=workers or jobs()) as pool:
+        futures = [pool.submit(call) for call in calls]
         done, _ = wait(futures, return_when=FIRST_EXCEPTION)
         for future in futures:
             if future.done() and future.exception():
@@ -238,3 +234,11 @@ def run_all(decks: list[tuple[Path, str]], workers: int | None = None, step_limi
                     other.cancel()
                 raise future.exception()
         return [future.result() for future in futures]
+
+
+def run_all(decks: list[tuple[Path, str]], workers: int | None = None, step_limit: int = STEP_LIMIT) -> list[Result]:
+    """Run (folder, text) pairs on a pool; results in the given order. The first tool failure stops the lot."""
+    folders = [Path(folder).resolve() for folder, _ in decks]
+    if len(set(folders)) != len(folders):
+        raise ValueError("two decks share a run folder")
+    return run_calls([lambda folder=folder, text=text: run(folder, text, step_limit) for folder, text in decks], workers)

@@ -344,8 +344,8 @@ together with those parts.
      - ``naplait.energy.energy_per_bit``, with its hand calculation on ideal
        switches in ``tests/test_dff_benches.py``, and
        ``tests/test_flop_liberty.py``, which sums the Liberty's internal
-       energies by hand over the same PRBS7 bits and compares the cell's own
-       supply to 5 % (see row 28).
+       energies event by event over the same PRBS7 bits and compares the
+       cell's own supply to 5 % (see row 28).
      - Both tests exist.
    * - 26
      - The plan's second round, finding 16. Width moves add no site, so

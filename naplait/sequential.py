@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import itertools
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -392,7 +391,6 @@ class Search:
         stop = edge + last + SETTLE + SETTLE_NS_PER_PF * CONSTRAINT_LOAD * 1e-9
         return {"clock_ramp": clock_ramp, "data_ramp": data_ramp, "first": first, "fall": fall, "early": early,
                 "edge": edge, "ceiling": ceiling, "floor": floor, "stop": stop}
-
 
 
 def _levels(points: list[tuple[str | float, str | float]], vdd: float) -> str:

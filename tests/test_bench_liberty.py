@@ -62,25 +62,19 @@ def mismatches(library: liberty.Group, cell: str, figures: dict[str, float | Non
     return found
 
 
-def _built(path: Path) -> Path:
-    if not path.exists():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run the build stages of `make test` first")
-    return path
-
-
 @pytest.fixture(scope="module")
-def netlists():
+def netlists(built):
     """The extracted netlists that the library was characterised on."""
-    folder = _built(ROOT / "build" / "extracted")
+    folder = built(ROOT / "build" / "extracted")
     for cell in BENCHES:
-        _built(folder / f"{cell}.spice")
+        built(folder / f"{cell}.spice")
     return folder
 
 
 @pytest.fixture(scope="module")
-def typical():
+def typical(built):
     """The typical library that the build stages wrote from those netlists."""
-    return _built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib")
+    return built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib")
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from naplait import cells, geometry, layout, rulecheck, template
-from naplait.circuit import Size, limits
+from naplait.circuit import Size
 
 NAME = "npl_dff_tg_1"
 MOST_SITES = 21
@@ -19,18 +19,7 @@ MISSES = {
 
 
 def moves() -> list[tuple[str, float]]:
-    region = template.load()
-    floor = limits()[1]
-    circuit = cells.circuit(NAME)
-    found = []
-    for group, size in cells.sizing(NAME).items():
-        pmos = next(d for d in circuit.devices if d.group == group).is_pmos
-        cap = region.p_max_w if pmos else region.n_max_w
-        for factor in (0.9, 1.1):
-            width = round(round(size.w * factor / 0.005) * 0.005, 3)
-            if floor <= width <= cap:
-                found.append((group, width))
-    return found
+    return cells.width_moves(NAME)
 
 
 def draw(sizes) -> geometry.Canvas:

@@ -131,12 +131,6 @@ def test_sign_of_the_supply_charge():
 
 # The built library
 
-def _built(path: Path) -> Path:
-    if not path.exists():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run the build stages of `make test` first")
-    return path
-
-
 def edge_mismatches(library: liberty.Group, measured: dict[str, float]) -> list[str]:
     """Each edge's table entry at the point against its own run."""
     groups = [group for group in library.one("cell", CELL).one("pin", "X").all("internal_power")
@@ -152,23 +146,24 @@ def edge_mismatches(library: liberty.Group, measured: dict[str, float]) -> list[
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    netlist = _built(ROOT / "build" / "extracted" / f"{CELL}.spice")
+def measured(tmp_path_factory, built):
+    netlist = built(ROOT / "build" / "extracted" / f"{CELL}.spice")
     folder = tmp_path_factory.mktemp("edges")
     return energy.arc_energies(cells.circuit(CELL), TYPICAL, netlist, RELATED, SIDE, SLEW_NS, LOAD_PF, folder)
 
 
-def test_each_edge_agrees_with_its_own_run(measured):
-    assert edge_mismatches(liberty.read_library(_built(LIBRARY)), measured) == []
+def test_each_edge_agrees_with_its_own_run(measured, built):
+    assert edge_mismatches(liberty.read_library(built(LIBRARY)), measured) == []
 
 
-def test_no_entry_holds_the_load_energy():
-    for path in (ROOT / "build" / "lib").glob("naplait_*.lib"):
-        assert energy.load_slopes(liberty.read_library(path)) == [], path.name
+@pytest.mark.parametrize("corner", sorted(spice.CORNERS))
+def test_no_entry_holds_the_load_energy(built, corner):
+    path = built(ROOT / "build" / "lib" / f"naplait_{corner}.lib")
+    assert energy.load_slopes(liberty.read_library(path)) == []
 
 
-def test_swapped_or_doubled_entries_fail(measured):
-    library = liberty.read_library(_built(LIBRARY))
+def test_swapped_or_doubled_entries_fail(measured, built):
+    library = liberty.read_library(built(LIBRARY))
     swapped = {"rise": measured["fall"], "fall": measured["rise"]}
     assert len(edge_mismatches(library, swapped)) == 2
     for edge in ("rise", "fall"):
@@ -178,8 +173,8 @@ def test_swapped_or_doubled_entries_fail(measured):
 # The planted fault: the load's C V^2 taken off the fall instead of the rise
 
 @pytest.fixture(scope="module")
-def planted(tmp_path_factory):
-    netlist = _built(ROOT / "build" / "extracted")
+def planted(tmp_path_factory, built):
+    netlist = built(ROOT / "build" / "extracted")
     copy = tmp_path_factory.mktemp("planted")
     for part in ("naplait", "signoff", "sizing"):
         subprocess.run(["cp", "-r", str(ROOT / part), str(copy / part)], check=True)

@@ -60,20 +60,14 @@ def mismatches(library: liberty.Group, measured: dict[tuple, float | None]) -> l
     return found
 
 
-def _built(path: Path) -> Path:
-    if not path.exists():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run the build stages of `make test` first")
-    return path
+@pytest.fixture(scope="module")
+def library(built):
+    return liberty.read_library(built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib"))
 
 
 @pytest.fixture(scope="module")
-def library():
-    return liberty.read_library(_built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib"))
-
-
-@pytest.fixture(scope="module")
-def measured(library, tmp_path_factory):
-    netlist = _built(ROOT / "build" / "extracted" / f"{CELL}.spice")
+def measured(library, tmp_path_factory, built):
+    netlist = built(ROOT / "build" / "extracted" / f"{CELL}.spice")
     folder = tmp_path_factory.mktemp("dq")
     keys = [(edge, point) for point in POINTS for edge in ("rise", "fall")]
     decks = [(folder / f"{edge}_{at}", d_to_q_deck(netlist, edge, point, predicted(library, edge, point)[0]))
@@ -175,8 +169,8 @@ def hand_energy(library: liberty.Group, bits: list[int], vdd: float) -> float:
     return total / (len(bits) - 1)
 
 
-def test_energy_per_bit_against_the_liberty_by_hand(library, tmp_path):
-    netlist = _built(ROOT / "build" / "extracted" / f"{CELL}.spice")
+def test_energy_per_bit_against_the_liberty_by_hand(library, tmp_path, built):
+    netlist = built(ROOT / "build" / "extracted" / f"{CELL}.spice")
     found = energy.bit_energy(CELL, TYPICAL, netlist, tmp_path, cycles=ENERGY_CYCLES)
     measured = found.flip_flop * TYPICAL.vdd / found.cycles * 1e12
     bits = energy.prbs7(energy.SETTLE_CYCLES + ENERGY_CYCLES)[energy.SETTLE_CYCLES - 1:]

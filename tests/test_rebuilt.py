@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from naplait import cells, verilog
+from naplait import cells, spice, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "naplait_typ_1p20V_25C.lib"
@@ -48,7 +48,9 @@ def test_scaling_touches_only_table_values():
 
 
 def test_drift_of_a_third_of_a_percent_keeps_the_views(project):
-    for lib in (project / "build" / "lib").glob("*.lib"):
+    libraries = sorted((project / "build" / "lib").glob("*.lib"))
+    assert len(libraries) == len(spice.CORNERS), libraries
+    for lib in libraries:
         text = lib.read_text()
         scaled = _scale_tables(text, 1.003)
         assert scaled != text
@@ -56,7 +58,9 @@ def test_drift_of_a_third_of_a_percent_keeps_the_views(project):
 
     # the Verilog is rebuilt from the committed typical Liberty, never from the drifted one
     verilog.write_models(cells.CELLS, project / "lib" / TYPICAL, project / "build" / "verilog")
-    for built in (project / "build" / "verilog").glob("*.v"):
+    models = sorted((project / "build" / "verilog").glob("*.v"))
+    assert [model.stem for model in models] == sorted(cells.CELLS)
+    for built in models:
         assert built.read_text() == (project / "verilog" / built.name).read_text()
 
     check = _rebuilt(project)

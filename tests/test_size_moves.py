@@ -2,8 +2,8 @@
 
 import pytest
 
-from naplait import cells, layout, template
-from naplait.circuit import Size, limits
+from naplait import cells, layout
+from naplait.circuit import Size
 
 # moves that the present plans cannot take (listed misses of the design review, row 17)
 MISSES = {
@@ -17,20 +17,12 @@ MISSES = {
 
 
 def moves():
-    region = template.load()
-    floor = limits()[1]
     found = []
     for name in cells.CELLS:
-        circuit = cells.circuit(name)
-        for group, size in cells.sizing(name).items():
-            pmos = next(d for d in circuit.devices if d.group == group).is_pmos
-            cap = region.p_max_w if pmos else region.n_max_w
-            for factor in (0.9, 1.1):
-                width = round(round(size.w * factor / 0.005) * 0.005, 3)
-                if floor <= width <= cap:
-                    miss = MISSES.get((name, group, width))
-                    marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
-                    found.append(pytest.param(name, group, width, marks=marks, id=f"{name}-{group}-{width}"))
+        for group, width in cells.width_moves(name):
+            miss = MISSES.get((name, group, width))
+            marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
+            found.append(pytest.param(name, group, width, marks=marks, id=f"{name}-{group}-{width}"))
     return found
 
 

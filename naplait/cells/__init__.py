@@ -29,3 +29,21 @@ def circuit(name: str) -> Circuit:
 
 def sizing(name: str, directory=SIZING_DIR) -> dict[str, Size]:
     return read_sizing(directory / f"{name}.toml", circuit(name))
+
+
+def width_moves(name: str, factors=(0.9, 1.1)) -> list[tuple[str, float]]:
+    """(group, width) of each move of a group's width by a factor, on the grid, within the floor and the row."""
+    from naplait import template
+    from naplait.circuit import limits
+    region = template.load()
+    grid, floor, _ = limits()
+    found = []
+    cell = circuit(name)
+    for group, size in sizing(name).items():
+        pmos = next(device for device in cell.devices if device.group == group).is_pmos
+        cap = region.p_max_w if pmos else region.n_max_w
+        for factor in factors:
+            width = round(round(size.w * factor / grid) * grid, 3)
+            if floor <= width <= cap:
+                found.append((group, width))
+    return found

@@ -13,7 +13,7 @@ TYPICAL := naplait_typ_1p20V_25C.lib
 SCHEMATICS :=
 LIBERTY :=
 
-.PHONY: library test built install views extracted characterised merged models block pytest signoff clean
+.PHONY: library test built install views extracted characterised merged models block shrink-ci pytest signoff clean
 
 install: $(VENV)/.installed
 
@@ -72,6 +72,16 @@ block:
 		NUM_CORES=$$(nproc) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
 	awk '/^Log .*Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(BLOCK)/flow.log
 
+# The sizing loop's own CI run: a fixed handful of evaluations of one cell, from its committed sizing,
+# its result kept under build/ (tests/test_shrink_run.py reads it)
+SHRINK_CI := build/shrink-ci
+SHRINK_CI_CELL := npl_mux2_1
+SHRINK_CI_EVALUATIONS := 4
+shrink-ci: install
+	rm -rf $(SHRINK_CI)
+	$(NAPLAIT) shrink $(SHRINK_CI_CELL) --evaluations $(SHRINK_CI_EVALUATIONS) --fresh \
+		--scratch $(SHRINK_CI) --sizing-dir $(SHRINK_CI)/sizing
+
 pytest: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -83,10 +93,12 @@ test: built
 	$(TIMED) verilog $(MAKE) --no-print-directory models
 	@status=0; \
 	$(TIMED) block $(MAKE) --no-print-directory block || status=1; \
+	$(TIMED) shrink $(MAKE) --no-print-directory shrink-ci || status=1; \
 	$(TIMED) pytest $(MAKE) --no-print-directory pytest || status=1; \
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff || status=1; \
 	cat build/stages.txt; \
 	exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff build/block
+	rm -rf build/gds build/lef build/spice build/extracted build/lib build/verilog build/sim build/signoff build/block \
+		build/shrink build/shrink-ci

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 NMOS = "sg13_lv_nmos"
@@ -55,6 +55,7 @@ class Circuit:
     devices: list[Device]
     clocked_on: str | None = None   # a flip-flop's clock pin; its outputs' function is then IQ
     next_state: str | None = None
+    fingers: dict[str, int] = field(default_factory=dict)   # groups whose fingers are devices, with their counts
 
     @property
     def ports(self) -> list[str]:
@@ -67,6 +68,21 @@ class Circuit:
                 seen.append(device.group)
         return seen
 
+
+def suffixes(count: int) -> list[str]:
+    """Name endings of a device's fingers, none for one finger and a, b, c and on for more."""
+    if count < 1:
+        raise SizingError(f"{count} fingers")
+    return [""] if count == 1 else [chr(ord("a") + number) for number in range(count)]
+
+
+def finger_count(members, sizes) -> int:
+    """The one finger count of a finger set. A group that sizes leaves out has one finger."""
+    counts = {group: sizes[group].fingers if group in sizes else 1 for group in members}
+    if len(set(counts.values())) != 1:
+        given = ", ".join(f"{group} {count}" for group, count in counts.items())
+        raise SizingError(f"the finger set {', '.join(members)} moves as one, but its counts differ ({given})")
+    return counts[members[0]]
 
 
 def limits() -> tuple[float, float, float]:
@@ -95,7 +111,7 @@ def check_size(group: str, size: Size) -> None:
         raise SizingError(f"group {group}: {size.fingers} fingers")
 
 
-def read_sizing(path: Path, circuit: Circuit) -> dict[str, Size]:
+def read_sizing(path: Path, circuit: Circuit, finger_sets=()) -> dict[str, Size]:
     if not path.is_file():
         raise SizingError(f"no sizing file {path}")
     try:
@@ -117,4 +133,9 @@ def read_sizing(path: Path, circuit: Circuit) -> dict[str, Size]:
     unknown = sorted(set(groups) - set(circuit.groups()))
     if unknown:
         raise SizingError(f"{path}: unknown groups {', '.join(unknown)}")
+    for members in finger_sets:
+        try:
+            finger_count(members, sizes)
+        except SizingError as error:
+            raise SizingError(f"{path}: {error}") from error
     return sizes

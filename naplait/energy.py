@@ -1,4 +1,4 @@
-"""Energy figures: checks of the Liberty's internal energies, and a flip-flop's supply energy per bit."""
+"""Energy figures: checks of the Liberty's internal energies, and the supply energy per bit of every cell."""
 
 from __future__ import annotations
 
@@ -7,11 +7,12 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from itertools import combinations
 from pathlib import Path
 
 import numpy as np
 
-from naplait import liberty, spice
+from naplait import cells, liberty, spice
 from naplait.circuit import Circuit
 
 # An entry that grows with load by this share of VDD^2 per unit of load holds part of the load's own CV^2
@@ -25,6 +26,10 @@ MAX_STEP = 2e-12
 
 class EnergyError(RuntimeError):
     pass
+
+
+class WrongOutput(EnergyError):
+    """The run was whole, but the cell's output did not follow its inputs."""
 
 
 # Change with load
@@ -253,11 +258,8 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "\n+ ".join(rows)
 
 
-def bit_deck(cell: str, corner: spice.Corner, netlist: Path, plan: BitPlan, ties: dict[str, int],
-             driver: str, driver_netlist: Path, load: float = BIT_LOAD) -> str:
-    """The cell with CLK and D from two drivers on one measured supply, each part behind its own ammeter,
-    and an ammeter between each driver and its pin."""
-    nodes = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd_cell", "VSS": "vss"}
+def cell_nodes(cell: str, netlist: Path, nodes: dict[str, str], ties: dict[str, int]) -> list[str]:
+    """The deck's node for each port of the cell's subcircuit, in its order; tied ports go to the cell's rails."""
     ties = {name.upper(): level for name, level in ties.items()}
     ports = subckt_ports(netlist, cell)
     named = []
@@ -266,14 +268,18 @@ def bit_deck(cell: str, corner: spice.Corner, netlist: Path, plan: BitPlan, ties
         if key in nodes and key not in ties:
             named.append(nodes[key])
         elif key in ties and key not in nodes:
-            named.append("vdd_cell" if ties[key] else "vss")
+            named.append(nodes["VDD"] if ties[key] else nodes["VSS"])
         else:
             raise EnergyError(f"{cell}: port {port} is neither one of {', '.join(nodes)} nor tied")
     if missing := set(nodes) - {port.upper() for port in ports}:
         raise EnergyError(f"{cell} has no port {', '.join(sorted(missing))}")
     if stray := set(ties) - {port.upper() for port in ports}:
         raise EnergyError(f"{cell} has no port {', '.join(sorted(stray))} to tie")
+    return named
 
+
+def driver_wiring(driver: str, driver_netlist: Path):
+    """A function that writes one driver instance: name, input, output and supply nodes."""
     driver_ports = [port.upper() for port in subckt_ports(driver_netlist, driver)]
     if sorted(driver_ports) != ["A", "VDD", "VSS", "Y"]:
         raise EnergyError(f"driver {driver} has ports {' '.join(driver_ports)}, not A Y VDD VSS")
@@ -281,6 +287,15 @@ def bit_deck(cell: str, corner: spice.Corner, netlist: Path, plan: BitPlan, ties
     def drive(name: str, into: str, out: str, supply: str) -> str:
         wiring = {"A": into, "Y": out, "VDD": supply, "VSS": "vss"}
         return f"{name} {' '.join(wiring[port] for port in driver_ports)} {driver}"
+    return drive
+
+
+def bit_deck(cell: str, corner: spice.Corner, netlist: Path, plan: BitPlan, ties: dict[str, int],
+             driver: str, driver_netlist: Path, load: float = BIT_LOAD) -> str:
+    """The cell with CLK and D from two drivers on one measured supply, each part behind its own ammeter,
+    and an ammeter between each driver and its pin."""
+    named = cell_nodes(cell, netlist, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd_cell", "VSS": "vss"}, ties)
+    drive = driver_wiring(driver, driver_netlist)
 
     # the drivers invert, so their inputs carry the complements
     vdd, half = corner.vdd, plan.ramp / 2
@@ -365,7 +380,7 @@ def read_bit_energy(result: spice.Result, plan: BitPlan, corner: spice.Corner, c
     wrong = [moment for moment, bit in plan.samples()
              if abs(np.interp(moment, time, data[:, 1]) - bit * corner.vdd) > BIT_MARGIN * corner.vdd]
     if wrong:
-        raise EnergyError(f"{result.deck}: Q is wrong or unsettled at {len(wrong)} of {len(plan.samples())} clock "
+        raise WrongOutput(f"{result.deck}: Q is wrong or unsettled at {len(wrong)} of {len(plan.samples())} clock "
                           f"edges, first at {wrong[0] * 1e9:.3f} ns")
     supply, flip_flop, clock_driver, data_driver = (window_charge(time, data[:, column], start, stop)
                                                     for column in (2, 3, 4, 5))
@@ -386,24 +401,247 @@ def bit_energy(cell: str, corner: spice.Corner, netlist: Path, folder: Path, cyc
     return read_bit_energy(spice.run(folder, deck, kit=kit), plan, corner, cell)
 
 
+# Energy per bit of a combinational cell
+
+PRBS7_PERIOD = 127
+
+
+def phases(count: int) -> tuple[int, ...]:
+    """Where each of count inputs starts in the PRBS7 sequence, in bits, spread evenly over its period.
+
+    XOR2 gets A at 0 and B at 63, MUX2 gets A0 at 0, A1 at 42 and S at 84. Two different phases of the
+    sequence are never equal or complementary over a whole period, and their XOR is a third phase, so the
+    output of XOR2 toggles as often as each input. Spreading the phases evenly keeps every pair apart over
+    short runs as well.
+    """
+    if not 0 < count <= PRBS7_PERIOD:
+        raise ValueError(f"{count} inputs cannot take distinct phases of a {PRBS7_PERIOD}-bit sequence")
+    return tuple(n * PRBS7_PERIOD // count for n in range(count))
+
+
+@dataclass(frozen=True)
+class GatePlan:
+    """Input pins[n] holds bits[n][k] from a quarter period into bit time k to the same point of bit time
+    k + 1, so every input moves at the same moment. The window covers whole bit times from skip on, each
+    from half a period before its input change to half a period after it. The output for bit k is
+    sampled where the inputs start to leave it."""
+    pins: tuple[str, ...]
+    bits: tuple[tuple[int, ...], ...]
+    skip: int
+    period: float = 1 / CLOCK_HZ
+    ramp: float = BIT_SLEW / 0.6
+    lead: float = BIT_LEAD
+
+    def __post_init__(self):
+        if not self.pins or len(self.pins) != len(self.bits) or len({len(bits) for bits in self.bits}) != 1:
+            raise ValueError(f"{len(self.pins)} pins and {len(self.bits)} bit sequences of lengths "
+                             f"{sorted({len(bits) for bits in self.bits})}")
+        if self.skip < 1 or self.cycles < 1:
+            raise ValueError(f"{self.length} bits leave no whole bit time after skipping {self.skip}")
+        for (first, one), (second, other) in combinations(zip(self.pins, self.bits), 2):
+            if one == other:
+                raise ValueError(f"{first} and {second} carry the same bits")
+            if all(a != b for a, b in zip(one, other)):
+                raise ValueError(f"{first} and {second} carry complementary bits")
+
+    @classmethod
+    def prbs7(cls, pins: list[str], cycles: int, skip: int = SETTLE_CYCLES, seed: int = PRBS7_SEED) -> GatePlan:
+        count = skip + cycles
+        return cls(tuple(pins), tuple(tuple(prbs7(offset + count, seed)[offset:]) for offset in phases(len(pins))), skip)
+
+    @property
+    def length(self) -> int:
+        return len(self.bits[0])
+
+    @property
+    def cycles(self) -> int:
+        return self.length - self.skip
+
+    def change(self, k: int) -> float:
+        """50 % point of the source ramps that bring in bit k."""
+        return self.lead + k * self.period + self.period / 4
+
+    @property
+    def window(self) -> tuple[float, float]:
+        return self.change(self.skip) - self.period / 2, self.change(self.length) - self.period / 2
+
+    @property
+    def stop(self) -> float:
+        return self.samples()[-1] + 5e-12
+
+    def levels(self, k: int) -> dict[str, int]:
+        return {pin: bits[k] for pin, bits in zip(self.pins, self.bits)}
+
+    def expected(self, function: str) -> list[int]:
+        tree = liberty.parse_function(function)
+        return [liberty.evaluate(tree, self.levels(k)) for k in range(self.length)]
+
+    def transitions(self, bits: list[int] | tuple[int, ...]) -> int:
+        """Edges of a sequence inside the window."""
+        return sum(bits[k] != bits[k - 1] for k in range(self.skip, self.length))
+
+    def rises(self, bits: list[int] | tuple[int, ...]) -> list[int]:
+        """Bit times inside the window in which a sequence rises."""
+        return [k for k in range(self.skip, self.length) if bits[k] > bits[k - 1]]
+
+    def samples(self) -> list[float]:
+        """Moment at which the output of each bit is checked: where the next source ramps begin."""
+        return [self.change(k + 1) - self.ramp / 2 for k in range(self.length)]
+
+
+def gate_probes(pins: tuple[str, ...], output: str) -> tuple[str, ...]:
+    return (f"v(out_{output.lower()})", "i(vsupply)", "i(vcell)", "i(vload)",
+            *(f"i(vdrive_{pin.lower()})" for pin in pins), *(f"i(vpin_{pin.lower()})" for pin in pins))
+
+
+def gate_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, plan: GatePlan, ties: dict[str, int],
+              driver: str, driver_netlist: Path, load: float = BIT_LOAD) -> str:
+    """The cell with each input from its own driver, the drivers and the cell on one measured supply, each
+    behind its own ammeter, an ammeter between each driver and its pin, and one before the load."""
+    if len(circuit.outputs) != 1:
+        raise EnergyError(f"{circuit.name} has outputs {' '.join(circuit.outputs)}, not exactly one")
+    if sorted(plan.pins) != sorted(circuit.inputs):
+        raise EnergyError(f"{circuit.name} has inputs {' '.join(circuit.inputs)}, the plan drives {' '.join(plan.pins)}")
+    output = circuit.outputs[0]
+    nodes = {**{pin.upper(): f"pin_{pin.lower()}" for pin in circuit.inputs}, output.upper(): f"out_{output.lower()}",
+             "VDD": "vdd_cell", "VSS": "vss"}
+    named = cell_nodes(circuit.name, netlist, nodes, ties)
+    drive = driver_wiring(driver, driver_netlist)
+
+    # the drivers invert, so their inputs carry the complements
+    vdd, half = corner.vdd, plan.ramp / 2
+    includes = dict.fromkeys(f'.include "{Path(path).resolve()}"' for path in (netlist, driver_netlist))
+    lines = [*includes,
+             f"xdut {' '.join(named)} {circuit.name}",
+             f"vload out_{output.lower()} load_{output.lower()} 0",
+             f"cload load_{output.lower()} 0 {load:.6g}",
+             f"vsupply vdd 0 {vdd:g}",
+             "vcell vdd vdd_cell 0",
+             "vvss vss 0 0"]
+    for pin, bits in zip(plan.pins, plan.bits):
+        name = pin.lower()
+        levels = [(0.0, (1 - bits[0]) * vdd)]
+        for k in range(1, plan.length):
+            if bits[k] != bits[k - 1]:
+                middle = plan.change(k)
+                levels += [(middle - half, (1 - bits[k - 1]) * vdd), (middle + half, (1 - bits[k]) * vdd)]
+        lines += [drive(f"xdrive_{name}", f"in_{name}", f"drive_{name}", f"supply_{name}"),
+                  f"vpin_{name} drive_{name} pin_{name} 0",
+                  f"vdrive_{name} vdd supply_{name} 0",
+                  f"vin_{name} in_{name} 0 pwl({_pwl(levels)})"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"tran {BIT_MAX_STEP / 10:.6g} {plan.stop:.9g} 0 {BIT_MAX_STEP:.6g}",
+               f"wrdata {BIT_TABLE} {' '.join(gate_probes(plan.pins, output))}"]
+    title = (f"{circuit.name} energy per bit, PRBS7 on {' '.join(plan.pins)}, {1e-9 / plan.period:.3g} Gb/s, "
+             f"{corner.name}")
+    return spice.compose(title, corner, lines, control)
+
+
+@dataclass(frozen=True)
+class GateEnergy:
+    cell: str
+    corner: str
+    vdd: float                  # V
+    cycles: int
+    output: str
+    edges: dict[str, int]       # of each input inside the window
+    output_rises: int           # of the expected output inside the window
+    supply: float               # C over the window, from the measured supply
+    gate: float                 # C, through the cell's VDD pin
+    drivers: dict[str, float]   # C, through each input driver's VDD pin
+    pins: dict[str, float]      # C into each input pin over the bit times in which it rises
+    load: float                 # C into the load over the bit times in which the output rises
+
+    @property
+    def per_cycle(self) -> float:
+        """fJ per bit time."""
+        return self.supply * self.vdd / self.cycles * 1e15
+
+    def lines(self) -> list[str]:
+        """The figure and each part's charge per bit time, fC, as name = value."""
+        parts = {"supply": self.supply, "gate": self.gate,
+                 **{f"{pin.lower()}_driver": charge for pin, charge in self.drivers.items()},
+                 **{f"{pin.lower()}_pin": charge for pin, charge in self.pins.items()},
+                 f"{self.output.lower()}_load": self.load}
+        return [f"energy_per_bit_fj = {self.per_cycle:.4f}",
+                *(f"{name}_fc = {charge / self.cycles * 1e15:.4f}" for name, charge in parts.items()),
+                f"cycles = {self.cycles}",
+                *(f"{pin.lower()}_edges = {count}" for pin, count in self.edges.items()),
+                f"{self.output.lower()}_rises = {self.output_rises}", f"vdd = {self.vdd:g}"]
+
+
+def read_gate_energy(result: spice.Result, plan: GatePlan, corner: spice.Corner, circuit: Circuit) -> GateEnergy:
+    output = circuit.outputs[0]
+    count = len(plan.pins)
+    data = result.table(BIT_TABLE, 1 + len(gate_probes(plan.pins, output)))
+    time = data[:, 0]
+    start, stop = plan.window
+    if time[0] > start or time[-1] < plan.samples()[-1]:
+        raise spice.SimulationError(f"{result.deck}: {BIT_TABLE} runs from {time[0]:g} to {time[-1]:g} s, "
+                                    f"not over the window {start:g} to {stop:g} s and the last sample")
+    expected = plan.expected(circuit.function[output])
+    wrong = [moment for moment, bit in zip(plan.samples(), expected)
+             if abs(np.interp(moment, time, data[:, 1]) - bit * corner.vdd) > BIT_MARGIN * corner.vdd]
+    if wrong:
+        raise WrongOutput(f"{result.deck}: {output} is wrong or unsettled at {len(wrong)} of {plan.length} bits, "
+                          f"first at {wrong[0] * 1e9:.3f} ns")
+
+    def over(column: int, bit_times: list[int]) -> float:
+        return sum(window_charge(time, data[:, column], plan.change(k) - plan.period / 2, plan.change(k) + plan.period / 2)
+                   for k in bit_times)
+
+    supply, gate = (window_charge(time, data[:, column], start, stop) for column in (2, 3))
+    drivers = {pin: window_charge(time, data[:, 5 + n], start, stop) for n, pin in enumerate(plan.pins)}
+    pins = {pin: over(5 + count + n, plan.rises(bits)) for n, (pin, bits) in enumerate(zip(plan.pins, plan.bits))}
+    # i(vsupply) is negative while the supply delivers
+    return GateEnergy(circuit.name, corner.name, corner.vdd, plan.cycles, output,
+                      {pin: plan.transitions(bits) for pin, bits in zip(plan.pins, plan.bits)},
+                      len(plan.rises(expected)), -supply, gate, drivers, pins, over(4, plan.rises(expected)))
+
+
+def gate_energy(circuit: Circuit, corner: spice.Corner, netlist: Path, folder: Path, cycles: int = PRBS7_CYCLES,
+                skip: int = SETTLE_CYCLES, ties: dict[str, int] | None = None, seed: int = PRBS7_SEED,
+                driver: str = DRIVER, driver_netlist: Path | None = None, kit: str = spice.KIT) -> GateEnergy:
+    """The run behind energy_per_bit of a combinational cell, with each part's charge. The subcircuit is
+    the circuit's name, and its inputs take the phases of phases() in the circuit's order."""
+    plan = GatePlan.prbs7(circuit.inputs, cycles, skip, seed)
+    driver_netlist = kit_cells(kit) if driver_netlist is None else driver_netlist
+    deck = gate_deck(circuit, corner, netlist, plan, ties or {}, driver, driver_netlist)
+    return read_gate_energy(spice.run(folder, deck, kit=kit), plan, corner, circuit)
+
+
+# Either kind of cell
+
+def cell_energy(cell: str, corner: spice.Corner, netlist: Path, folder: Path, cycles: int = PRBS7_CYCLES,
+                **options) -> BitEnergy | GateEnergy:
+    """gate_energy for a combinational cell of the library, bit_energy for a flip-flop of the library or
+    for a cell from elsewhere, such as the kit's flip-flops."""
+    if cell in cells.MODULES and cells.circuit(cell).clocked_on is None:
+        return gate_energy(cells.circuit(cell), corner, netlist, folder, cycles, **options)
+    return bit_energy(cell, corner, netlist, folder, cycles, **options)
+
+
 def energy_per_bit(cell: str, corner: spice.Corner, netlist: Path, folder: Path, cycles: int = PRBS7_CYCLES,
                    **options) -> float:
-    """Supply energy per clock cycle in fJ, with the PRBS7 sequence on D at 1.5 GHz and 10 fF on Q.
+    """Supply energy per bit time in fJ at 1.5 Gb/s, with 10 fF on the output, from cell_energy.
 
-    CLK and D come from two kit inverters (sg13g2_inv_1) on the same measured supply as the cell. The
-    figure counts everything that supply delivers over whole cycles after the first skip: the cell's
-    switching, short-circuit and leakage, the 10 fF load's C V^2 on each rise of Q, the charge that the
-    inverters put on the cell's CLK and D pins, and the inverters' own switching, short-circuit and
-    leakage. It leaves out the gate charge of the inverters' inputs, which ideal sources drive, and
-    whatever would drive D in a slice. bit_energy gives each part's charge. Ports other than D, CLK, Q,
-    VDD and VSS must be tied, e.g. ties={"RESET_B": 1}, and are tied to the cell's own supply pins.
+    A flip-flop gets the PRBS7 sequence on D and a 1.5 GHz clock on CLK. A combinational cell gets the
+    sequence on every input, each from its own phase (see phases), all moving a quarter period into the
+    bit time. Every input comes from a kit inverter (sg13g2_inv_1) on the same measured supply as the cell.
+    The figure counts everything that supply delivers over whole bit times after the first skip: the
+    cell's switching, short-circuit and leakage, the 10 fF load's C V^2 on each rise of the output, the
+    charge that the inverters put on the cell's input pins, and the inverters' own switching,
+    short-circuit and leakage. It leaves out the gate charge of the inverters' inputs, which ideal sources
+    drive. A wrong or unsettled output at any bit raises EnergyError, and a failed run
+    spice.SimulationError. Ports other than the inputs, the output, VDD and VSS must be tied, e.g.
+    ties={"RESET_B": 1}, and are tied to the cell's own supply pins.
     """
-    return bit_energy(cell, corner, netlist, folder, cycles, **options).per_cycle
+    return cell_energy(cell, corner, netlist, folder, cycles, **options).per_cycle
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m naplait.energy",
-                                     description="Energy per bit of a flip-flop, with each part's charge per cycle.")
+                                     description="Energy per bit of a cell, with each part's charge per bit time.")
     parser.add_argument("cell")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--corner", default="typ_1p20V_25C")
@@ -419,7 +657,7 @@ def main(argv: list[str] | None = None) -> int:
         ties[port] = int(level)
     folder = given.folder or Path("build") / "sim" / "energy" / f"{given.cell}_{given.corner}"
     try:
-        found = bit_energy(given.cell, spice.corner(given.corner), given.netlist, folder, given.cycles, ties=ties)
+        found = cell_energy(given.cell, spice.corner(given.corner), given.netlist, folder, given.cycles, ties=ties)
     except (EnergyError, spice.SimulationError, KeyError, ValueError) as error:
         print(f"energy per bit: {error}", file=sys.stderr)
         return 1

@@ -94,9 +94,15 @@ class Geometry:
         if missing or twice:
             raise PlanError(f"devices not placed: {missing}; placed twice: {twice}")
         for device in circuit.devices:
+            if device.group not in sizes:
+                raise PlanError(f"{device.name}: group {device.group} has no size")
             size = sizes[device.group]
-            if size.fingers != 1:
+            expanded = circuit.fingers.get(device.group)
+            if expanded is None and size.fingers != 1:
                 raise PlanError(f"{device.name}: fingers are drawn as columns of the plan, not as a size")
+            if expanded is not None and size.fingers != expanded:
+                raise PlanError(f"{device.name}: group {device.group} has {size.fingers} fingers in the sizes, "
+                                f"but the circuit holds {expanded}")
             limit = template.p_max_w if device.is_pmos else template.n_max_w
             if size.w > limit + 1e-9:
                 raise PlanError(f"{device.name}: width {size.w} um is over the {limit} um device region")
@@ -169,6 +175,12 @@ class Geometry:
         self.width = sites * nm(tp.SITE_W)
 
         # contact positions
+        for (row, index), side in plan.beside.items():
+            gap = self.gaps.get((row, index))
+            if gap is None or gap.kind != "shared" or side not in ("left", "right"):
+                kind = gap.kind if gap else "no"
+                raise PlanError(f"{row} gap {index} is a {kind} gap, and only a shared gap's contacts can go beside "
+                                f"its left or right column ({side!r} given)")
         half = cont // 2
         reach = nm(r["Cnt.f"]) + half
         for (row, index), gap in self.gaps.items():
@@ -178,6 +190,9 @@ class Geometry:
                 gap.x = (self.right(self.columns - 1) + reach,)
             elif gap.kind == "break":
                 gap.x = (self.right(index - 1) + reach, self.left[index] - reach)
+            elif (row, index) in plan.beside:
+                side = plan.beside[(row, index)]
+                gap.x = (self.right(index - 1) + reach,) if side == "left" else (self.left[index] - reach,)
             else:
                 gap.x = (snap((self.right(index - 1) + self.left[index]) / 2000),)
 
@@ -320,6 +335,7 @@ class Plan:
     device_offsets: dict[str, float] = field(default_factory=dict)   # per device, in place of the above
     outer: frozenset[str] = frozenset()     # devices against the outer edge of their row
     split: frozenset[int] = frozenset()     # columns whose poly is cut between the rows
+    beside: dict[tuple[str, int], str] = field(default_factory=dict)    # shared gaps contacted next to one column
 
 
 def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Template | None = None) -> Canvas:
@@ -354,10 +370,12 @@ def draw(circuit: Circuit, sizes: dict[str, Size], plan: Plan, template: tp.Temp
         for column, device in enumerate(order):
             y0, y1 = g.device_span(device)
             left_gap, right_gap = g.gaps[(row, column)], g.gaps[(row, column + 1)]
-            if right_gap.kind == "shared" and g.left[column + 1] - g.right(column) < extension_sd \
+            # Devices of unequal width need Act.c of diffusion past the wider gate, and the narrower gate's
+            # endcap then keeps Gat.d from that diffusion.
+            if right_gap.kind == "shared" and g.left[column + 1] - g.right(column) < extension_sd + nm(r["Gat.d"]) \
                     and g.device_span(order[column + 1]) != (y0, y1):
                 raise PlanError(f"{row} row: {device.name} and {order[column + 1].name} differ in width "
-                                f"across a gap narrower than Act.c")
+                                f"across a gap narrower than Act.c plus Gat.d")
             # shared diffusion reaches Act.c past the gate, so a wider neighbour keeps its extension
             x0 = g.left[column] - end_span if left_gap.kind != "shared" else \
                 min((g.right(column - 1) + g.left[column]) // 2, g.left[column] - extension_sd)

@@ -24,7 +24,11 @@ class SearchError(RuntimeError):
     """The output gives no figure that can be trusted."""
 
 
-class BoundError(SearchError):
+class CircuitFailure(SearchError):
+    """The output is whole, but the circuit never did what the search looks for."""
+
+
+class BoundError(CircuitFailure):
     """The circuit failed even at the search's upper bound."""
 
     def __init__(self, message: str, bound: float):
@@ -74,16 +78,16 @@ def least(points: list[Point], refined: float = REFINED_PS) -> Point:
     and are at most refined apart."""
     measured = [point for point in points if point.delay is not None]
     if not measured:
-        raise SearchError("Q never took the new value")
+        raise CircuitFailure("Q never took the new value")
     best = min(measured, key=lambda point: point.delay)
     below = [point for point in points if point.setup < best.setup]
     above = [point for point in points if point.setup > best.setup]
     if not below or not above:
-        raise SearchError(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) is at an end of the search")
+        raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) is at an end of the search")
     left = max(below, key=lambda point: point.setup)
     right = min(above, key=lambda point: point.setup)
     if left.delay is None or right.delay is None:
-        raise SearchError(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies next to a missed capture")
+        raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies next to a missed capture")
     if right.setup - left.setup > refined:
         raise SearchError(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies between points "
                           f"{right.setup - left.setup:g} ps apart, over {refined:g} ps")
@@ -144,7 +148,7 @@ def least_period(bounds: Bounds, trials: list[Trial]) -> float:
     if not trials:
         raise SearchError("the output holds no trial")
     if unsettled := [trial.period for trial in trials if trial.mismatches is None]:
-        raise SearchError(f"a flip-flop was off the rails at the first edge (trial at {unsettled[0]:g} ps)")
+        raise CircuitFailure(f"a flip-flop was off the rails at the first edge (trial at {unsettled[0]:g} ps)")
     if outside := [trial.period for trial in trials if not bounds.lower <= trial.period <= bounds.upper]:
         raise SearchError(f"a trial at {outside[0]:g} ps lies outside the bounds {bounds.lower:g} to {bounds.upper:g} ps")
     passed = [trial.period for trial in trials if trial.mismatches == 0]

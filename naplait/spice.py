@@ -125,6 +125,12 @@ _ERROR = re.compile(
     re.I)
 
 
+# A singular matrix at the first operating point is a warning where ngspice then finds the point by
+# stepping gmin or the sources; the run is void only if no stepping completed.
+_SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
+_STEPPED = re.compile(r"^\s*note: (dynamic gmin|gmin|source) stepping completed", re.I)
+
+
 @dataclass
 class Result:
     deck: Path
@@ -166,9 +172,12 @@ def parse(deck: Path, stdout: str, stderr: str, returncode: int, step_limit: int
     """Tool failures raise; failed measures become None."""
     failed = {match[1].lower() for line in stdout.split("\n") if (match := _FAILED.match(line))}
     problems = []
-    for line in (stdout + "\n" + stderr).split("\n"):
+    lines = (stdout + "\n" + stderr).split("\n")
+    for index, line in enumerate(lines):
         measure = _MEASURE_ERROR.match(line)
         if measure and measure[1].lower() in failed:
+            continue
+        if _SINGULAR.match(line) and any(_STEPPED.match(later) for later in lines[index + 1:]):
             continue
         if _ERROR.search(line) and not _FAILED.match(line):
             problems.append(line.strip())

@@ -294,8 +294,8 @@ def test_energy_per_bit_of_switches_by_hand(tmp_path):
     per_cycle = {name: getattr(found, name) / found.cycles * 1e15 for name in ("flip_flop", "clock_driver", "data_driver")}
     assert per_cycle == pytest.approx({"flip_flop": share * (4 + 5 + 10) * vdd, "clock_driver": 3 * vdd,
                                        "data_driver": share * 2 * vdd}, rel=0.03)
-    assert found.clock_pin == pytest.approx(found.clock_driver, rel=0.01)
-    assert found.supply == pytest.approx(found.flip_flop + found.clock_driver + found.data_driver, rel=1e-6)
+    assert found.clock_pin == pytest.approx(found.clock_driver, rel=0.01, abs=0)
+    assert found.supply == pytest.approx(found.flip_flop + found.clock_driver + found.data_driver, rel=1e-6, abs=0)
 
 
 def plan_and_table(folder: Path, bits: list[int], rows: list[list[float]] | None = None) -> tuple[energy.BitPlan, spice.Result]:
@@ -316,7 +316,7 @@ def plan_and_table(folder: Path, bits: list[int], rows: list[list[float]] | None
 def test_energy_by_hand_from_a_known_table(tmp_path):
     plan, result = plan_and_table(tmp_path / "run", energy.prbs7(12))
     found = energy.read_bit_energy(result, plan, TYPICAL, "probe")
-    assert found.supply == pytest.approx(1e-6 * 10 * plan.period) == pytest.approx(found.flip_flop)
+    assert found.supply == pytest.approx(1e-6 * 10 * plan.period, rel=1e-9, abs=0) == pytest.approx(found.flip_flop, rel=1e-9, abs=0)
     assert found.per_cycle == pytest.approx(1e-6 * plan.period * TYPICAL.vdd * 1e15)
 
 
@@ -360,7 +360,7 @@ def test_energy_per_bit_of_a_flip_flop(tmp_path, request, cell):
         netlist, ties = energy.kit_cells(), {"RESET_B": 1}
     found = energy.bit_energy(cell, TYPICAL, netlist, tmp_path / "run", cycles=8, ties=ties)
     assert (found.cycles, found.transitions) == (8, energy.BitPlan(tuple(energy.prbs7(16)), 8).transitions)
-    assert found.supply == pytest.approx(found.flip_flop + found.clock_driver + found.data_driver, rel=1e-4)
+    assert found.supply == pytest.approx(found.flip_flop + found.clock_driver + found.data_driver, rel=1e-4, abs=0)
     # the clock driver charges the CLK pin on every cycle, and more besides
     assert found.clock_driver > found.clock_pin > 8 * 1e-15 * TYPICAL.vdd
 

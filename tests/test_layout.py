@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -46,8 +47,17 @@ def test_unknown_cell_is_named():
 
 def test_device_wider_than_the_row_is_refused():
     name = "npl_xor2_1"
-    sizes = dict(cells.sizing(name), aoi_n_in=Size(w=1.2))
+    seed = cells.sizing(name)
+    sizes = dict(seed, aoi_n_in=replace(seed["aoi_n_in"], w=1.2))
     with pytest.raises(PlanError, match="over the"):
+        layout.draw(cells.circuit(name), sizes, cells.module(name).plan())
+
+
+def test_a_group_without_a_size_is_refused():
+    name = "npl_xor2_1"
+    sizes = cells.sizing(name)
+    del sizes["nor_p"]
+    with pytest.raises(PlanError, match="MP1: group nor_p has no size"):
         layout.draw(cells.circuit(name), sizes, cells.module(name).plan())
 
 
@@ -95,6 +105,39 @@ def test_unequal_widths_across_a_bare_gap_are_refused():
         layout.draw(circuit, sizes, plan)
     with pytest.raises(PlanError, match="narrower than Act.c"):
         layout.draw(circuit, dict(sizes, n2=Size(w=0.60)), plan)
+
+
+def _one_finger_xor2():
+    name = "npl_xor2_1"
+    sizes = {group: replace(size, fingers=1) for group, size in cells.sizing(name).items()}
+    return cells.circuit(name, sizes), sizes, cells.plan(name, sizes)
+
+
+@pytest.mark.parametrize("gap, drawn", [(0.295, False), (0.30, True)])
+def test_unequal_widths_need_act_c_and_gat_d_across_a_bare_gap(gap, drawn):
+    # MN3 (0.73 um) and MN4 (0.42 um) share the stack's private node, and 0.30 um is Act.c plus Gat.d
+    circuit, sizes, plan = _one_finger_xor2()
+    plan.gap_min = {1: gap}
+    if drawn:
+        layout.draw(circuit, sizes, plan)
+    else:
+        with pytest.raises(PlanError, match="MN3 and MN4 differ in width across a gap narrower than Act.c plus Gat.d"):
+            layout.draw(circuit, sizes, plan)
+
+
+def test_contacts_beside_a_column_go_against_it():
+    from naplait import template as tp
+    circuit, sizes, plan = _one_finger_xor2()
+    r = tp.load().rules
+    reach = round((r["Cnt.f"] + r["Cnt.a"] / 2) * 1000)
+    centred = layout.Geometry(circuit, sizes, plan, tp.load())
+    for side, x in (("left", centred.right(2) + reach), ("right", centred.left[3] - reach)):
+        plan.beside = {("n", 3): side}
+        assert layout.Geometry(circuit, sizes, plan, tp.load()).gap("n", 3) == x
+    for key, side in ((("n", 3), "middle"), (("n", 2), "left"), (("n", 5), "right"), (("n", 9), "left")):
+        plan.beside = {key: side}
+        with pytest.raises(PlanError, match="only a shared gap's contacts can go beside"):
+            layout.Geometry(circuit, sizes, plan, tp.load())
 
 
 def test_sizing_without_a_width_is_refused(tmp_path):

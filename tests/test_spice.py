@@ -181,3 +181,14 @@ def test_corners_come_from_the_locked_specification(tmp_path):
         spice.read_corners(tmp_path / "short.toml")
     with pytest.raises(spice.SpecificationError):
         spice.read_corners(tmp_path / "missing.toml")
+
+
+def test_a_singular_matrix_is_a_tool_failure_unless_stepping_found_the_point():
+    stdout = "delay_ps            =  1.15955e+02\n"
+    warning = "Warning: singular matrix:  check node n.x6.x13.nsg13_lv_nmos#GP\n"
+    stepped = warning + "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.parse(Path("deck.sp"), stdout, stepped, 0).figure("delay_ps") == pytest.approx(115.955)
+    for stderr in (warning, warning + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+                   "Note: Dynamic gmin stepping completed\n" + warning):
+        with pytest.raises(spice.SimulationError, match="singular matrix"):
+            spice.parse(Path("deck.sp"), stdout, stderr, 0)

@@ -1,5 +1,6 @@
 """Registry of the library's cells."""
 
+import inspect
 from importlib import import_module
 
 from naplait.circuit import SIZING_DIR, Circuit, Size, read_sizing
@@ -23,27 +24,43 @@ def module(name: str):
     return import_module(MODULES[name])
 
 
-def circuit(name: str) -> Circuit:
-    return module(name).circuit()
+def _takes_sizes(function) -> bool:
+    return "sizes" in inspect.signature(function).parameters
+
+
+def circuit(name: str, sizes: dict[str, Size] | None = None) -> Circuit:
+    """The cell's devices for sizes (the committed sizing by default), fingers expanded where the cell draws them."""
+    cell = module(name)
+    return cell.circuit(sizes) if _takes_sizes(cell.circuit) else cell.circuit()
+
+
+def plan(name: str, sizes: dict[str, Size] | None = None):
+    cell = module(name)
+    return cell.plan(sizes) if _takes_sizes(cell.plan) else cell.plan()
+
+
+def finger_sets(name: str) -> list[tuple[str, ...]]:
+    """Groups whose finger count moves as one."""
+    return [tuple(members) for members in getattr(module(name), "FINGER_SETS", [])]
+
+
+def _outline(name: str) -> Circuit:
+    # every finger count has the same groups, so one finger each serves to check a sizing file
+    cell = module(name)
+    return cell.circuit({}) if _takes_sizes(cell.circuit) else cell.circuit()
+
+
+def groups(name: str) -> list[str]:
+    return _outline(name).groups()
 
 
 def sizing(name: str, directory=SIZING_DIR) -> dict[str, Size]:
-    return read_sizing(directory / f"{name}.toml", circuit(name))
+    return read_sizing(directory / f"{name}.toml", _outline(name), finger_sets(name))
 
 
-def width_moves(name: str, factors=(0.9, 1.1)) -> list[tuple[str, float]]:
-    """(group, width) of each move of a group's width by a factor, on the grid, within the floor and the row."""
-    from naplait import template
-    from naplait.circuit import limits
-    region = template.load()
-    grid, floor, _ = limits()
-    found = []
-    cell = circuit(name)
-    for group, size in sizing(name).items():
-        pmos = next(device for device in cell.devices if device.group == group).is_pmos
-        cap = region.p_max_w if pmos else region.n_max_w
-        for factor in factors:
-            width = round(round(size.w * factor / grid) * grid, 3)
-            if floor <= width <= cap:
-                found.append((group, width))
-    return found
+def width_moves(name: str, factors=(0.9, 1.1), sizes: dict[str, Size] | None = None) -> list[tuple[str, float]]:
+    """(group, width) of each of the sizing loop's width moves by these factors."""
+    from naplait import shrink
+    sizes = sizing(name) if sizes is None else sizes
+    return [(candidate.move.split()[0], candidate.sizes[candidate.move.split()[0]].w)
+            for factor in factors for candidate in shrink.width_candidates(name, sizes, factor)]

@@ -129,7 +129,7 @@ def _d_window(g, r) -> tuple[int, int]:
     return low, high
 
 
-def plan():
+def plan(sizes=None):
     from naplait import template as tp
     from naplait.circuit import Size, limits
     from naplait.geometry import nm

@@ -272,7 +272,52 @@ clock reaches the launching flip-flop after 274.3 ps and the capturing one
 after 276.2 ps, with a slew of 56 ps at its pin, and the flip-flop needs
 73.7 ps of set-up. OpenSTA prints that set-up as -73.7 ps on the line
 ``library setup time``, because it subtracts it from the required time.
-``flow/block_timing.rpt`` holds the timing report of run 2.
+
+After the sizing loop
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures above are those of run 2, with the hand seeds' cells. Run 4
+placed and routed the block again with the sizing loop's cells
+(``doc/shrink.rst``), whose flip-flop has narrower clock inverters and whose
+XOR2 and MUX2 are narrower throughout. ``flow/block_timing.rpt`` holds run 4's
+timing report.
+
+.. list-table:: Worst slack of run 4 under the budgets of Constraints
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Paths
+     - Setup, slow
+     - Hold, slow
+     - Setup, typ
+     - Hold, typ
+   * - inputs to flip-flops
+     - 37.4 ps
+     - 114.6 ps
+     - 225.5 ps
+     - 72.8 ps
+   * - flip-flops to flip-flops
+     - 146.5 ps
+     - 356.0 ps
+     - 346.3 ps
+     - 220.1 ps
+   * - flip-flops to PRBS_OUT
+     - -147.6 ps
+     - 680.9 ps
+     - 111.0 ps
+     - 421.8 ps
+   * - flip-flops to SER_OUT
+     - -107.1 ps
+     - 630.6 ps
+     - 135.9 ps
+     - 391.4 ps
+
+The PRBS7 loop still holds no buffer and now meets the period with 146.5 ps
+to spare at the slow corner, with 304.0 ps of clock to Q and 149.7 ps in
+``npl_xor2_1``. The outputs miss by more than in run 2, because the
+flip-flop's clock to Q grew with its narrower clock inverters (292.1 ps into
+PRBS_OUT's port buffer). The inputs' set-up slack fell to 37.4 ps at SER8's
+last slice.
 
 Runs
 ----
@@ -297,6 +342,11 @@ Runs
      - ``signoff run signoff/naplait.toml --only routed -v`` (8 cores)
      - 14 s
      - Sat Dec 19 23:50:27 UTC 2026
+   * - 4
+     - ``make block`` (8 cores, with ``benches/cases/dff_table.py``
+       running beside it)
+     - not timed
+     - Sun Dec 20 03:49:24 UTC 2026
 
 About 15 s of ``make block`` is the tools' own work. Most of the rest is the
 start-up of the flow's make and of each OpenROAD step, so the time hardly

@@ -112,7 +112,10 @@ A NOR2 of the inputs feeds an AOI21, which drives X directly:
 X is low when both inputs are high (A & B) and when both are low (n1), and
 high otherwise. The AOI21's A and B PMOS are each drawn as two fingers, and
 so is its series NMOS pair (two B-over-A stacks), which makes 14 transistors
-in 10 sites (4.80 um).
+in 10 sites (4.80 um). The three groups form one finger set
+(``FINGER_SETS`` in ``naplait/cells/xor2.py``), and the plan also draws them
+as one finger each, 10 transistors in 8 sites, which is the sizing loop's
+area move for this cell.
 
 The kit's cell is the same circuit with single fingers in 8 sites, and it
 gives 208 ps at the slow corner on ``benches/xor2.sp``
@@ -122,18 +125,24 @@ row holds (PMOS 1.24 um, NMOS 0.96 um) it still gives 188 ps
 (``benches/cases/xor2_single_finger.sp``, run by ``kit_cells.sh``, with 1 fF
 of wire on X in place of extraction), because X rises through two PMOS in
 series. Doubling the AOI21's
-input PMOS halves that pull-up's resistance, and the extracted cell now gives
-157 ps at the slow corner and 104 ps at the typical one. The seventh gate
-column and the diffusion break cost two sites, so npl_xor2_1 misses its area
-goal of 14.5152 um2 (see ``signoff/pending``).
+input PMOS halves that pull-up's resistance. The seed with every device at
+its row's width gave 159.8 ps at the slow corner, and the sizing loop then
+narrowed the devices to 173.7 ps at the slow corner and 115.4 ps at the
+typical one, and from 15.58 to 13.57 fJ per bit (``doc/shrink.rst``). The
+loop's one-finger candidates, with as much of the two fingers' width as the
+plan holds, gave 196.5 ps at best. The seventh gate column and the diffusion
+break cost two sites, so npl_xor2_1 misses its area goal of 14.5152 um2 (see
+``signoff/pending``).
 
 The gate columns are, from the left, A, B, B, A, A, B and n1. The NOR2 sits
-next to the n1 column, so that n1 carries little wire (about 0.74 fF): the
-worst arcs pass through n1, at about 14 ps per fF of its load. Poly straps
-above the PMOS row join the A columns and the B fingers, and one under the
-NMOS row joins the A fingers, which limits the B NMOS fingers under it to
-0.73 um. X reaches the stacks' drain through one Metal2 jumper, which the LEF
-declares as an obstruction.
+next to the n1 column, so that n1 carries little wire: the worst arcs pass
+through n1, at about 14 ps per fF of its load. Poly straps above the PMOS row
+join the A columns and the B fingers, and one under the NMOS row joins the A
+fingers, so the B NMOS fingers above it cannot take the row's full 0.96 um. X
+reaches the stacks' drain through one Metal2 jumper, which the LEF declares as
+an obstruction. Every coordinate of the wiring follows from the rules, the
+template's rows and tracks and the columns' places, so each 10 % width move
+draws the same plan.
 
 npl_mux2_1
 ~~~~~~~~~~
@@ -173,19 +182,20 @@ corner our own layout of that form, at the widest devices that it allowed
 (PMOS 0.98 um, NMOS 0.73 and 0.96 um), gave 204 ps after extraction in
 ``signoff sim`` on ``benches/mux2.sp``. The kit's sg13g2_mux2_1 gives 220 ps
 on the same bench (``benches/cases/kit_cells.sh``, on the kit's schematic).
-The NAND2 form gives 162 ps at the slow corner and 109 ps at the typical one,
-extracted.
+The NAND2 form's seed gave 166.1 ps at the slow corner, and the sizing loop
+narrowed it to 173.8 ps at the slow corner and 116.0 ps at the typical one,
+extracted, and from 17.92 to 15.88 fJ per bit (``doc/shrink.rst``).
 
 The gate columns are, from the left, S, sb, A0, u, v, S and A1. S joins its
-two gates by a poly strap above the PMOS row, so the PMOS under that strap
-can be at most 1.01 um wide. The S pin sits on the inverter's gate and the
-A1 pin beside its own, each reaching down over a private node of a NAND2
-stack to a second track crossing. The gate contact of u sits left of X's
-strap and reaches its column by a poly strip under that strap. The sb gate
-contact is raised above the lower track, clear of the S contact's poly, so
-the three PMOS around it start 0.32 um above the row and the first NAND2's
-PMOS are 0.69 um wide. The other NAND2 has PMOS of 0.98 um, all three NAND2
-have NMOS of 0.96 um, and the output NAND2 has PMOS of 1.00 um.
+two gates by a Metal2 jumper between the rows, with a Via1 at each gate
+contact, so no poly strap caps the PMOS under it. The S pin is a Metal1 strip
+over the jumper's middle, and A0 and A1 land on the tracks at 0.84 and
+1.26 um. Every device sits against its row's outer edge. The sb gate contact
+is raised above the lower track, clear of the S contact's poly, which holds
+the two PMOS beside it (sel_p and nand1_p) to 0.92 um. Every coordinate of
+the wiring follows from the rules, the template's rows and tracks and the
+columns' places, so each 10 % width move draws the same plan. The sizes are
+the loop's, in ``sizing/npl_mux2_1.toml``.
 
 The S arc is the slowest of the cell (224 ps at the slow corner, X rising
 as S falls with A0 high and A1 low), because it passes the select inverter.
@@ -301,6 +311,10 @@ chapter) at the slow corner, and the kit's sg13g2_dfrbpq_1, whose reset
 gates sit in both latches, takes 517 ps on the same bench. Narrower data-path
 devices of 0.42 um, as in the kit's cell, came out near that row on the
 schematic, so the seed starts wide and leaves the sizing loop room to shrink.
+The loop's run (``doc/shrink.rst``, capped at 240 evaluations) took 15 moves,
+all on the clock inverters: the first clock inverter went to 0.66 um PMOS and
+0.51 um NMOS and the second clock inverter's NMOS to 0.70 um, which saved 8 %
+of the energy per bit and added 27 ps of overhead at the slow corner.
 
 The cell is 17 sites wide (8.16 um, 30.85 um2, against the area goal of
 39.19 um2) and keeps the circuit's order from left to right: the CLK
@@ -327,8 +341,8 @@ run.
 Its figures against the kit's flip-flop are below. Ours come from the
 committed Liberty and the extracted cell, the kit's from its own Liberty and
 its schematic netlist (no wiring), and both were printed by
-``benches/cases/dff_table.py`` (Sat Dec 19 23:49 UTC 2026, on the library
-of this commit). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold at
+``benches/cases/dff_table.py`` (Sun Dec 20 03:55 UTC 2026, on the library
+of this commit, with the loop's sizing). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold at
 100 ps data and clock slews, for rising and falling D. Overhead is the
 ``dff_tg`` bench (50 ps slews, 10 fF, worse D edge). Energy per bit is the
 supply energy per cycle with the PRBS7 sequence on D at 1.5 GHz and 10 fF on
@@ -350,46 +364,47 @@ Q, with CLK and D from sg13g2_inv_1 on the measured supply
      - 17, 30.85 um2
      - 27, 48.99 um2
    * - Clock to Q, rise / fall
-     - 163 / 167 ps
+     - 187 / 189 ps
      - 198 / 191 ps
-     - 248 / 258 ps
+     - 289 / 295 ps
      - 300 / 295 ps
    * - Set-up, rise / fall
-     - 48 / 26 ps
+     - 35 / 5 ps
      - 127 / 121 ps
-     - 72 / 42 ps
+     - 57 / 9 ps
      - 208 / 187 ps
    * - Hold, rise / fall
-     - -18 / 8 ps
+     - -7 / 28 ps
      - -72 / -43 ps
-     - -21 / 13 ps
+     - -9 / 43 ps
      - -115 / -58 ps
    * - Overhead
-     - 215 ps
+     - 229 ps
      - 324 ps
-     - 331 ps
+     - 358 ps
      - 517 ps
    * - Energy per bit
-     - 54.0 fJ
+     - 49.5 fJ
      - 45.1 fJ
-     - 43.6 fJ
+     - 39.9 fJ
      - 36.1 fJ
    * - CLK / D capacitance
-     - 3.71 / 3.64 fF
+     - 2.14 / 3.64 fF
      - 2.77 / 1.42 fF
-     - 3.40 / 3.50 fF
+     - 2.00 / 3.50 fF
      - 2.59 / 1.35 fF
    * - Leakage
-     - 513 pW
+     - 469 pW
      - 511 pW
-     - 2774 pW
+     - 2564 pW
      - 2384 pW
 
-Our flip-flop is 37 % smaller, its overhead is about a third lower, and it
-spends 20 % more energy per bit. The extra energy comes with the wide seed
-devices, which also make the CLK and D pins larger. The kit's cell has the
-more negative hold times. The sizing loop judges width moves on energy, so
-the seed's energy is where it will gain.
+Our flip-flop is 37 % smaller, its overhead is about 30 % lower, and it
+spends 10 % more energy per bit. The extra energy comes with the wide data
+path, which also makes the D pin larger. Each round of the loop takes the
+move that saves most energy, and up to the run's cap of 240 evaluations that
+was always a clock inverter, so the data path is still the seed's. The kit's
+cell has the more negative hold times.
 
 Set-up, hold and the least pulse widths come from bisections on the
 extracted netlist, one ngspice run each (``naplait/sequential.py``). A

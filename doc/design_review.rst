@@ -28,6 +28,11 @@ took the flow and the sequential characterisation against the plan, ran
 single decks, OpenSTA and Icarus in a copy of the project, and reported rows
 28 to 33.
 
+The sizing loop was read against the plan by one more fresh reviewer, who ran
+the loop on model evaluators and on the real evaluator with planted ngspice
+output, and the command line on bad input, but no real loop run and no
+``signoff sim`` confirmation. That review reported rows 34 to 45.
+
 Several fixes concern parts that are not built yet: the flip-flops, the SR
 latch and its ``sr_ratio`` bench, the sizing loop, the demonstrator arrays
 and their stream bench, the routed block with ``flow/tapcell.tcl`` and
@@ -65,9 +70,12 @@ together with those parts.
      - Each candidate gets its own scratch root with copies of the
        configuration and limits, and its extracted widths are compared with
        its sizing before simulation.
-     - Unit test that scores two sizings of one cell at once and checks each
-       netlist against its own sizing.
-     - Not built yet. Comes with the sizing loop.
+     - ``tests/test_shrink_run.py``, two sizings of npl_mux2_1 prepared at
+       once in their own scratch roots, each extraction checked against its
+       own schematic and refused against the other's; and
+       ``tests/test_shrink.py``, two groups of one width on different gate
+       nets told apart (row 36).
+     - Fixed. Every candidate of every run in ``doc/shrink.rst`` was checked.
    * - 3
      - The platform's tap script only cuts rows, so no npl_tap_1 is placed,
        and its fill list holds decap cells that break M1.b.
@@ -113,9 +121,12 @@ together with those parts.
      - Area moves remove a whole gate column, width moves shrink a group by
        10 % and are judged on energy alone, and the loop stops at 600
        evaluations.
-     - Test where a single-finger seed reports unchanged area and its
-       evaluation count, and a two-finger seed loses a site.
-     - Not built yet. Comes with the sizing loop.
+     - ``tests/test_shrink.py``, a single-finger seed (npl_mux2_1) has no
+       area move, and the cap of evaluations holds; ``tests/test_shrink_run.py``,
+       a two-finger seed (npl_xor2_1) loses two sites by its area move. The
+       runs of ``doc/shrink.rst`` give each cell's evaluation count.
+     - Fixed. Only npl_xor2_1 has an area move so far; a column freed by
+       merging diffusion is not built (row 39).
    * - 7
      - The loop stops within about 1 ps of a row that signoff judges with its
        own runs, so a 0.3 % difference fails it.
@@ -123,9 +134,11 @@ together with those parts.
      - The loop aims 3 % inside each row (margin 1.25 for the 1.2 row) and
        confirms its final sizing with ``signoff sim`` before writing
        ``sizing/``.
-     - Test where a candidate at 98.5 % of a row is refused, and the
-       ``signoff sim`` confirmation in the loop's own run.
-     - Not built yet. Comes with the sizing loop.
+     - ``tests/test_shrink.py``, a figure and a candidate at 98.5 % of the
+       row refused and one at 96.9 % taken, and a lower bound mirrored; the
+       ``signoff sim`` confirmation ends every run, the CI run included
+       (``tests/test_shrink_run.py`` reads its result).
+     - Fixed.
    * - 8
      - Verilog must equal its rebuild while Liberty may drift by 1 % or
        0.5 ps, so a specify block written from the rebuilt Liberty breaks the
@@ -149,9 +162,15 @@ together with those parts.
      - Upsizing moves first, a non-zero exit naming the missed target,
        circuit failures returned as results, tool failures stop the run, a
        0.30 um width floor, and the kit's DRC on every accepted candidate.
-     - Tests of a seed at 421 ps, a stuck candidate (rejected, run goes on),
-       a garbled deck (run stops) and a request for 0.25 um (refused).
-     - Not built yet. Comes with the sizing loop.
+     - ``tests/test_shrink.py``: a seed at 101 % of the row upsized until it
+       meets it, a seed that cannot be upsized enough naming the missed row,
+       a circuit failure rejected while the round goes on, a candidate that
+       fails the DRC not taken, a tool failure stopping the run, 0.25 um and
+       an off-grid width refused. ``tests/test_bench.py``: garbled search
+       output stops the run. ``tests/test_shrink_run.py``: a candidate that
+       cannot be drawn, or lies under the floor, is rejected with its reason.
+     - Fixed. signoff's DRC and logic checks run on every candidate before it
+       is taken.
    * - 10
      - The kit's NWell edge and its Activ near the cell edge leave a window
        for our NWell bottom that no rule alone gives (NW.d against NW.b), so
@@ -256,8 +275,15 @@ together with those parts.
        loop searches one plan per finger count.
      - ``tests/test_size_moves.py``: every 10 % width move within the floor
        and the row must draw. Four moves fail today and are listed there.
-     - Engine check and test exist, with four listed misses. Fingers as a
-       size come with the loop (``signoff/pending``, plan:loop:fingers).
+     - The four misses are mended: the plans of npl_xor2_1 and npl_mux2_1
+       now take every coordinate from the geometry, and every move of the
+       loop draws (``tests/test_size_moves.py``, ``tests/test_mux2_layout.py``,
+       ``tests/test_fingers.py``). A finger count is a size where the cell
+       names a finger set, and the plan of npl_xor2_1 holds one and two
+       fingers. npl_dff_tg_1's growth of tm_p and ts_p to 1.22 um is a listed
+       miss, because a plan that drew it took an 18th site
+       (``signoff/pending``, plan:loop:fingers). The engine's own spacing
+       check still covers M1.b and Gat.b only (plan:engine:spacing).
    * - 18
      - npl_xor2_1's inputs each drive six gates (A 7.7 fF, B 6.5 fF) and X
        rises in 114 to 123 ps at the slow corner. In the PRBS7 loop that adds
@@ -304,7 +330,9 @@ together with those parts.
      - ``tests/test_bench_liberty.py``, one planted swap per arc.
      - The test exists, and now compares the built Liberty with the bench on
        the extracted netlists. npl_xor2_1's A arc with B low (rise and fall
-       0.2 % apart) is a listed miss.
+       0.2 % apart) is a listed miss, and since the sizing loop's run so are
+       npl_mux2_1's two A1 arcs (rise and fall 0.9 % and 0.8 % apart at the
+       typical corner).
    * - 22
      - Stale text: the XOR2's transistor count, "NAND3" for the MUX2's
        output stage, a misplaced comment in the rule check, and a machine
@@ -323,8 +351,9 @@ together with those parts.
      - ``benches/prbs7_path.sp`` in signoff's spec check at both corners
        (two rings of npl_dff_tg_1 and npl_xor2_1 with an XOR2 input, a MUX2
        data input and 5 fF on each Q), and ``tests/test_dff_benches.py``.
-     - The row passes at both corners. The loop's use of it comes with the
-       sizing loop.
+     - The row passes at both corners. It is a target of npl_xor2_1 and
+       npl_dff_tg_1 in ``naplait/shrink.py``, run at both corners for every
+       candidate before it is taken (``doc/shrink.rst``).
    * - 24
      - The plan's second round, finding 14. The budget table did not close
        against the issues' bounds.
@@ -333,8 +362,9 @@ together with those parts.
        and each stage's logged time.
      - A CI run on eight cores and one pinned to two cores, each stage's
        time from ``build/stages.txt``.
-     - Measured for the present library (closing note). The loop's CI run
-       comes with the sizing loop.
+     - Measured for the present library (closing note), with the loop's CI
+       run (``make shrink-ci``, four evaluations of npl_mux2_1) as a stage of
+       its own.
    * - 25
      - The plan's second round, finding 15. Energy per bit from ideal sources
        leaves out the charge of the CLK pin, about 4 fJ a cycle on the kit's
@@ -353,8 +383,11 @@ together with those parts.
      - minor
      - Width moves ranked by delay gained per energy added, column moves only
        when no width move reaches the target.
-     - The loop's test of a seed at 101 % of a row.
-     - Not built yet. Comes with the sizing loop.
+     - ``tests/test_shrink.py``: the seed at 101 % of a row, width moves
+       ranked by gain per energy added in both orders, a width move that adds
+       no energy first, column moves by gain per site in both orders, and a
+       column added only when no width move was taken.
+     - Fixed.
    * - 27
      - The plan's second round, finding 17. The least D-to-Q delay exceeds
        clock to Q plus set-up by the push-out that the set-up allows, more
@@ -443,4 +476,116 @@ together with those parts.
      - The document rewritten for the run with npl_dff_tg_1, with the sign
        corrected.
      - None beyond reading.
+     - Fixed.
+   * - 34
+     - Fresh review of the sizing loop, finding 1. A run that was cut off and
+       started again with another seed, other code or other cells' netlists
+       resumed from the old history and returned a sizing grown from the old
+       seed.
+     - major
+     - The first round records the seed, the corners and digests of the
+       code, the configuration, the limits, the benches and the other cells'
+       layouts and netlists. A resume on other inputs stops and names what
+       changed.
+     - ``tests/test_shrink.py``, a resume on another seed refused.
+     - Fixed.
+   * - 35
+     - Finding 2. Each candidate takes the other cells' netlists from
+       ``build/``, so two cells that both hold ``prbs7_loop_period`` and run
+       at once each spend the row's slack against the other's old netlist.
+     - major
+     - A run is tied to the netlists it began on (row 34). npl_mux2_1 and
+       npl_xor2_1 run first, npl_dff_tg_1 after both are rebuilt, and
+       signoff's spec check judges the row on the rebuilt library.
+     - signoff's spec check of ``prbs7_loop_period`` at both corners in every
+       CI run.
+     - Fixed in the order of the runs of ``doc/shrink.rst``. npl_xor2_1's
+       run used npl_mux2_1's seed, whose MUX2 input loads Q in the bench;
+       npl_mux2_1 holds no ``prbs7_loop_period`` target of its own.
+   * - 36
+     - Finding 3. The width check compared only widths, so six PMOS groups of
+       npl_dff_tg_1 at one width passed against each other's schematic.
+     - minor
+     - Each finger is compared with its model, gate net, width and length;
+       a gate net that extraction renamed is left out on both sides.
+     - ``tests/test_shrink.py``, two devices of one width on CLK and D
+       swapped and refused.
+     - Fixed.
+   * - 37
+     - Finding 4. When every width move that gained was refused by the DRC,
+       the loop stopped without trying a column move that would have met
+       the target.
+     - minor
+     - An upsizing round tries the width moves, and the moves that add a
+       column only when none of them is taken.
+     - ``tests/test_shrink.py``, a single-finger npl_xor2_1 whose width moves
+       gain nothing takes the column move after them.
+     - Fixed. We read the plan's "only when none of them reaches the target"
+       as "only when none of them is taken".
+   * - 38
+     - Finding 5. The finger move was said to keep the total width, but the
+       row's cap and the plan held it lower, and the label did not say so.
+     - minor
+     - A finger taken keeps as much of the total width as the row and the
+       plan hold, stepping back a tenth of the widening at a time until the
+       cell draws, and the label gives the share kept.
+     - ``tests/test_shrink_run.py``, the two-finger npl_xor2_1 losing two
+       sites with widths between one and two fingers' worth.
+     - Fixed.
+   * - 39
+     - Finding 6. npl_mux2_1 and npl_dff_tg_1 have no area move, and the
+       plan's column freed by merging diffusion is not built.
+     - minor
+     - Open, in ``signoff/pending`` (plan:loop:merged_diffusion).
+     - None yet.
+     - Open. Both cells meet their area goals.
+   * - 40
+     - Finding 7. The history was written outcome by outcome, so a run cut
+       off inside a round resumed on part of it and counted its evaluations
+       again, and a run that had ended resumed and ran its last round again.
+     - minor
+     - A round is written in one piece and closed by a line of its own; a
+       resume drops an unclosed round, and a run that ended starts over.
+     - ``tests/test_shrink.py``, a history cut inside its third round gives
+       the uninterrupted run's result and count.
+     - Fixed.
+   * - 41
+     - Finding 8. The sizing file's header gave the last session's time
+       after a resume, and the machine's worker count rather than the run's.
+     - minor
+     - The time is summed over every round in the history, and the header
+       gives the evaluator's workers.
+     - None beyond reading.
+     - Fixed.
+   * - 42
+     - Finding 9. ``--evaluations 0`` ran 600 evaluations, and negative
+       counts were taken.
+     - minor
+     - Counts must be positive whole numbers.
+     - ``tests/test_shrink.py``, 0 refused with a message.
+     - Fixed.
+   * - 43
+     - Finding 10. Most rejected candidates carried no reason, and the front
+       could not tell a miss from a move that was only passed over.
+     - minor
+     - Every rejected candidate says why: a failure, the rows it missed, no
+       gain, no saving, or passed over for a better move.
+     - ``tests/test_shrink.py``, every rejected outcome of a run has a reason.
+     - Fixed.
+   * - 44
+     - Finding 11. A negative delay from a broken deck met a row's maximum.
+     - minor
+     - A delay, period or energy of zero or less is a tool failure that names
+       its deck.
+     - ``tests/test_shrink.py``, -3 and 0 stop the run with the deck's path.
+     - Fixed.
+   * - 45
+     - Finding 12. A missing kit file or a garbled history ended in a
+       traceback, a garbled figure gave no deck path, and an energy bench
+       that could not be set up was taken for a circuit failure.
+     - minor
+     - ``naplait shrink`` ends such runs with one line naming the cause, a
+       missing figure names its deck, and only a wrong output counts as the
+       circuit's failure.
+     - ``tests/test_shrink.py``, a garbled history and a missing figure.
      - Fixed.

@@ -25,7 +25,8 @@ class SearchError(RuntimeError):
 
 
 class CircuitFailure(SearchError):
-    """The output is whole, but the circuit never did what the search looks for."""
+    """The output is whole, but the circuit never did what the search looks for, or did it in a way that
+    the search could not pin down."""
 
 
 class BoundError(CircuitFailure):
@@ -89,7 +90,7 @@ def least(points: list[Point], refined: float = REFINED_PS) -> Point:
     if left.delay is None or right.delay is None:
         raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies next to a missed capture")
     if right.setup - left.setup > refined:
-        raise SearchError(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies between points "
+        raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies between points "
                           f"{right.setup - left.setup:g} ps apart, over {refined:g} ps")
     return best
 

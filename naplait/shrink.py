@@ -14,11 +14,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from naplait import bench, cells, energy, spice, template
-from naplait.circuit import ROOT, SIZING_DIR, Size, SizingError, check_size, limits
+from naplait.circuit import ROOT, Size, SizingError, check_size, limits
 from naplait.layout import PlanError
 
 LIMITS = ROOT / "signoff" / "naplait.limits.toml"
-CONFIG = ROOT / "signoff" / "naplait.toml"
 SCRATCH = ROOT / "build" / "shrink"
 
 EVALUATIONS = 600
@@ -41,10 +40,6 @@ TARGETS = {
 
 class ShrinkError(RuntimeError):
     """The run cannot go on: a tool failed, an input is wrong, or a check could not run."""
-
-
-class MissedTarget(ShrinkError):
-    pass
 
 
 # Targets

@@ -83,3 +83,11 @@ def test_a_measure_that_never_crossed_is_a_circuit_failure(tmp_path, monkeypatch
 def test_settled_clock_to_q_takes_the_worse_edge(rise, fall, worse):
     # at the sweep's largest set-up (80 ps) D to Q is floor + 20 + 80, so clock to Q is floor + 20
     assert bench.settled_clock_to_q(sweep(rise, fall)) == pytest.approx(worse + 20)
+
+
+def test_a_least_delay_the_search_could_not_pin_down_is_a_circuit_failure(tmp_path, monkeypatch):
+    coarse = "\n".join(f"point {edge} {setup} {400 + abs(setup - 100)}" for edge in ("rise", "fall")
+                       for setup in range(0, 401, 20))
+    monkeypatch.setattr(spice, "run", fake_run(coarse))
+    with pytest.raises(bench.CircuitFailure, match="40 ps apart, over 0.5 ps"):
+        bench.run(bench.load()["dff_tg"], SLOW, [], tmp_path / "run")

@@ -102,7 +102,7 @@ def swap_edges(text: str, cell: str, related: str, when: str) -> str:
 
 # arcs whose rise and fall lie within twice the tolerance of each other at the bench's point, where
 # a swapped edge moves each figure by less than the tolerance (listed misses of the design review, row 21)
-UNSEEN_SWAPS = {("npl_xor2_1", "A", "!B")}
+UNSEEN_SWAPS = {("npl_xor2_1", "A", "!B"), ("npl_mux2_1", "A1", "!A0&S"), ("npl_mux2_1", "A1", "A0&S")}
 
 
 def arcs():

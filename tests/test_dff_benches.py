@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from naplait import energy, searches, spice
+from naplait import bench, energy, liberty, searches, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -259,6 +259,17 @@ def test_overhead_of_the_flip_flop_at_the_slow_corner(tmp_path, flip_flop):
         assert 0 < found[f"setup_{edge}_ps"] < 400
     points = searches.read_points((tmp_path / "run" / "run.log").read_text())
     assert [len(points[edge]) for edge in searches.EDGES] == [21 + 12, 21 + 12]
+
+    # clock to Q with D settled 400 ps ahead, which the loop reports, against the slow Liberty's tables
+    # (a second simulation) at the bench's 50 ps and 10 fF, each D edge against its own Q edge
+    library = liberty.read_library(built(ROOT / "build" / "lib" / "naplait_slow_1p08V_125C.lib"))
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        settled = max((point for point in points[edge] if point.delay is not None), key=lambda point: point.setup)
+        (_, table), = liberty.arc_tables(library, "npl_dff_tg_1", "Q", "CLK", kind)
+        assert settled.delay - settled.setup == pytest.approx(table.at(0.05, 0.01) * 1e3, rel=0.01)
+    slowest = max(table.at(0.05, 0.01) * 1e3 for kind in ("cell_rise", "cell_fall")
+                  for _, table in liberty.arc_tables(library, "npl_dff_tg_1", "Q", "CLK", kind))
+    assert bench.settled_clock_to_q((tmp_path / "run" / "run.log").read_text()) == pytest.approx(slowest, rel=0.01)
 
 
 def test_period_of_the_feedback_at_the_slow_corner(tmp_path, flip_flop, gates):

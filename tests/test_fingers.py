@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -11,12 +12,14 @@ from naplait.layout import PlanError
 
 NAME = "npl_xor2_1"
 SET = ("aoi_p_in", "aoi_n_out", "aoi_n_in")
+# the hand seed, to which the drawn outcomes below are pinned; sizing/ holds the loop's result
+SEED = Path(__file__).resolve().parent / "cases" / "sizing"
 
 
 def _sizes(fingers: int, **counts) -> dict[str, Size]:
-    """The committed widths with the AOI21's inputs in the given number of fingers, or counts per group."""
+    """The seed's widths with the AOI21's inputs in the given number of fingers, or counts per group."""
     found = {}
-    for group, size in cells.sizing(NAME).items():
+    for group, size in cells.sizing(NAME, SEED).items():
         found[group] = replace(size, fingers=counts.get(group, fingers)) if group in SET else size
     return found
 

@@ -1,6 +1,8 @@
 import re
 from dataclasses import replace
 
+from pathlib import Path
+
 import pytest
 
 from naplait import cells, layout, lef
@@ -109,7 +111,8 @@ def test_unequal_widths_across_a_bare_gap_are_refused():
 
 def _one_finger_xor2():
     name = "npl_xor2_1"
-    sizes = {group: replace(size, fingers=1) for group, size in cells.sizing(name).items()}
+    seed = Path(__file__).resolve().parent / "cases" / "sizing"
+    sizes = {group: replace(size, fingers=1) for group, size in cells.sizing(name, seed).items()}
     return cells.circuit(name, sizes), sizes, cells.plan(name, sizes)
 
 

@@ -13,11 +13,11 @@ module npl_dff_tg_1 (
   assign Q = stored;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.163, 0.167);
-    $setuphold(posedge CLK, posedge D, 0.037, -0.012);
-    $setuphold(posedge CLK, negedge D, 0.027, 0.004);
-    $width(posedge CLK, 0.085);
-    $width(negedge CLK, 0.095);
+    (posedge CLK => (Q +: D)) = (0.187, 0.189);
+    $setuphold(posedge CLK, posedge D, 0.029, -0.007);
+    $setuphold(posedge CLK, negedge D, 0.009, 0.021);
+    $width(posedge CLK, 0.109);
+    $width(negedge CLK, 0.124);
   endspecify
 
 endmodule

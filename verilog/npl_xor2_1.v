@@ -10,8 +10,8 @@ module npl_xor2_1 (
   assign X = (A ^ B);
 
   specify
-    (A => X) = (0.104, 0.104);
-    (B => X) = (0.105, 0.099);
+    (A => X) = (0.116, 0.114);
+    (B => X) = (0.116, 0.109);
   endspecify
 
 endmodule

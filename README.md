@@ -12,26 +12,28 @@ come from `sizing/CELL.toml`. From that description the generator writes the GDS
 the circuit alone, the schematic. Each cell is then extracted, simulated in ngspice at the typical and
 the slow corner, and written out as Liberty and Verilog.
 
-| Cell | Function | Sites | Area | Delay or overhead at the slow corner | Kit cell on the same bench |
-| --- | --- | --- | --- | --- | --- |
-| npl_xor2_1 | X = A ^ B | 10 | 18.14 um2 | 157 ps | sg13g2_xor2_1, 8 sites, 208 ps |
-| npl_mux2_1 | X = S ? A1 : A0 | 10 | 18.14 um2 | 162 ps | sg13g2_mux2_1, 10 sites, 220 ps |
-| npl_dff_tg_1 | D flip-flop, rising edge | 17 | 30.85 um2 | 331 ps | sg13g2_dfrbpq_1 (with reset), 27 sites, 517 ps |
+| Cell | Function | Sites | Area | Delay or overhead at the slow corner | Energy per bit | Kit cell on the same bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| npl_xor2_1 | X = A ^ B | 10 | 18.14 um2 | 174 ps | 13.6 fJ | sg13g2_xor2_1, 8 sites, 208 ps |
+| npl_mux2_1 | X = S ? A1 : A0 | 10 | 18.14 um2 | 174 ps | 15.9 fJ | sg13g2_mux2_1, 10 sites, 220 ps |
+| npl_dff_tg_1 | D flip-flop, rising edge | 17 | 30.85 um2 | 358 ps | 49.5 fJ | sg13g2_dfrbpq_1 (with reset), 27 sites, 517 ps |
 
 The delays are the worst data arc at a 50 ps input slew into 10 fF at ss, 1.08 V and 125 C, which the
 specification bounds at 180 ps. The flip-flop's figure is its overhead, the least D-to-Q delay over the
 data arrival time at 50 ps slews into 10 fF, which the specification bounds at 400 ps. Ours come from
 `signoff sim` on the extracted cells, the kit's from `benches/cases/kit_cells.sh` and
-`benches/cases/dff_table.py` on the kit's schematic netlists. All three cells pass drc, abutment, lvs,
+`benches/cases/dff_table.py` on the kit's schematic netlists. Energy per bit is the supply energy per
+667 ps bit time with PRBS7 data, at the typical corner (`doc/shrink.rst`). The sizes are the sizing
+loop's, which keeps 3 % inside each row. All three cells pass drc, abutment, lvs,
 pex, lef, original, logic, liberty, arcs and rebuilt, and their rows at both corners, and the routed
 block of `doc/block.rst`, whose flip-flops are npl_dff_tg_1, passes the routed check. npl_mux2_1 has
 the kit cell's width. npl_xor2_1 is two sites wider than the kit's cell, whose form misses the 180 ps
 row, so its area goal stays open.
 
 The C2MOS and TSPC flip-flops, the clocked SR latch, the drive-2 cells, tap and fill and the
-demonstrator arrays are not built yet, and the sizes in `sizing/` are hand seeds until the sizing loop
-exists; `signoff/pending` lists each of them. `doc/cells.rst` describes the circuits, and
-`doc/design_review.rst` the review of the plan.
+demonstrator arrays are not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes
+the circuits, `doc/shrink.rst` the sizing loop and its runs, and `doc/design_review.rst` the review of
+the plan.
 
 ## Tools
 
@@ -47,7 +49,7 @@ failed is listed in `signoff/pending`.
 On a fresh machine, from the project's root:
 
     make library    # installs what is missing, then generates, extracts, characterises and writes every view
-    make test       # everything that CI runs: the build, the routed block, pytest and `signoff run signoff/naplait.toml`
+    make test       # everything that CI runs: the build, the routed block, the loop's short run, pytest and `signoff run signoff/naplait.toml`
 
 `make library` writes the views under `build/`, matches each layout against the schematic it has just
 written, and copies the views over the committed `lef/`, `spice/`, `lib/` and `verilog/` only once every
@@ -55,6 +57,12 @@ stage has passed. `make library CELLS=npl_xor2_1` rebuilds that cell alone, and 
 Liberty keeps every other cell as it was. `make test` only builds under `build/` and matches the layouts
 against the committed schematics, and sign-off then checks that the committed views equal the fresh
 ones. Each stage logs its wall time in `build/stages.txt`.
+
+The sizing loop resizes one cell and writes `sizing/CELL.toml`; it needs the other cells as `make
+library` left them under `build/`, and a second `make library` then rebuilds the cell's views:
+
+    build/venv/bin/naplait shrink npl_xor2_1
+    make library CELLS=npl_xor2_1
 
 The single steps are also at hand:
 
@@ -67,8 +75,8 @@ The single steps are also at hand:
 
 | Folder | Holds |
 | --- | --- |
-| naplait/ | the package: rule table, template, layout engine, cells, views, ngspice runner, characterisation |
-| sizing/ | one TOML file per cell |
+| naplait/ | the package: rule table, template, layout engine, cells, views, ngspice runner, characterisation, sizing loop |
+| sizing/ | one TOML file per cell, written by the sizing loop |
 | lef/, lib/, spice/, verilog/ | the generated views, committed and held to fresh builds by sign-off |
 | flow/ | the routed block: flow configuration, scripts, netlist generator and its netlist |
 | benches/ | ngspice decks for sign-off's spec rows |

@@ -587,5 +587,7 @@ together with those parts.
      - ``naplait shrink`` ends such runs with one line naming the cause, a
        missing figure names its deck, and only a wrong output counts as the
        circuit's failure.
-     - ``tests/test_shrink.py``, a garbled history and a missing figure.
+     - ``tests/test_shrink.py``, a garbled history, a missing figure, and a
+       wrong output (rejected) against an energy run that cannot be set up
+       (run stopped).
      - Fixed.

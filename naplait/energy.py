@@ -632,7 +632,7 @@ def energy_per_bit(cell: str, corner: spice.Corner, netlist: Path, folder: Path,
     cell's switching, short-circuit and leakage, the 10 fF load's C V^2 on each rise of the output, the
     charge that the inverters put on the cell's input pins, and the inverters' own switching,
     short-circuit and leakage. It leaves out the gate charge of the inverters' inputs, which ideal sources
-    drive. A wrong or unsettled output at any bit raises EnergyError, and a failed run
+    drive. A wrong or unsettled output at any bit raises WrongOutput, an EnergyError, and a failed run
     spice.SimulationError. Ports other than the inputs, the output, VDD and VSS must be tied, e.g.
     ties={"RESET_B": 1}, and are tied to the cell's own supply pins.
     """

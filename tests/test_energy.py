@@ -335,13 +335,14 @@ def test_an_output_just_outside_its_margin_is_wrong(tmp_path):
     path.write_text(shifted(limit * 0.99))
     energy.read_gate_energy(result, plan, TYPICAL, SWITCH_XOR)
     path.write_text(shifted(limit * 1.01))
-    with pytest.raises(energy.EnergyError, match="wrong or unsettled"):
+    with pytest.raises(energy.WrongOutput, match="wrong or unsettled"):
         energy.read_gate_energy(result, plan, TYPICAL, SWITCH_XOR)
 
 
 @pytest.mark.parametrize("fault", ["inverted", "stuck"])
 def test_a_cell_with_a_wrong_output_fails(tmp_path, fault):
-    with pytest.raises(energy.EnergyError, match="X is wrong or unsettled"):
+    # WrongOutput is what the sizing loop takes for the candidate's failure rather than the tool's
+    with pytest.raises(energy.WrongOutput, match="X is wrong or unsettled"):
         energy.energy_per_bit("npl_xor2_1", TYPICAL, CASES / f"xor2_{fault}.spice", tmp_path / "run", cycles=4)
 
 
@@ -387,7 +388,7 @@ def test_energy_per_bit_of_the_mux(tmp_path, built):
     assert all(found.drivers[pin] > found.pins[pin] > 0 for pin in plan.pins)
 
 
-# The figure of npl_xor2_1 against the typical Liberty by hand
+# The figure of npl_xor2_1 against a hand sum over the typical Liberty
 
 @pytest.fixture(scope="module")
 def xor_run(tmp_path_factory, built):

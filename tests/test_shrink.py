@@ -375,3 +375,21 @@ def test_the_front_is_drawn_from_a_history_and_refuses_an_empty_one(tmp_path):
     assert fronts.main([CELL, "--history", str(history.path), "--output", str(target)]) == 0
     assert target.read_bytes()[:4] == b"\x89PNG"
     assert fronts.main([CELL, "--history", str(tmp_path / "none.jsonl"), "--output", str(target)]) == 1
+
+
+def test_a_wrong_output_rejects_the_candidate_and_an_energy_set_up_error_stops_the_run(tmp_path):
+    from naplait import energy
+
+    def raising(error):
+        def call():
+            raise error
+        return call
+    evaluator = shrink.Evaluator.__new__(shrink.Evaluator)
+    evaluator.workers = 1
+    outcome = shrink.Outcome(1, "seed", "seed", seed_sizes())
+    wrong = energy.WrongOutput("deck.sp: X is wrong or unsettled at 3 of 127 bits")
+    evaluator._simulate([(outcome, "energy", "energy_per_bit_fj", tmp_path, raising(wrong))])
+    assert outcome.failure.startswith("deck.sp: X is wrong") and outcome.energy is None
+    with pytest.raises(energy.EnergyError, match="no subcircuit"):
+        evaluator._simulate([(outcome, "energy", "energy_per_bit_fj", tmp_path,
+                              raising(energy.EnergyError("netlist.spice defines no subcircuit npl_mux2_1")))])

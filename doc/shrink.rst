@@ -109,14 +109,19 @@ or the other cells' layouts and netlists have changed since it began.
 Results
 -------
 
-Each cell was run once from its seed, with ``--fresh``. npl_xor2_1 and
-npl_mux2_1 ran side by side with four workers each on this machine's eight
-cores, each against the other cells' seeds, and their results were rebuilt
-with ``make library`` before npl_dff_tg_1 ran with eight workers against
-them. The runs' headers in ``sizing/`` give the commit and the time; the
-loop's code was that of commit cb8e3e5, and npl_xor2_1's run still had the
-earlier reading of a singular-matrix warning in ``naplait/spice.py``, which
-stopped no candidate of that run.
+Each cell's sizing comes from one run that started from its seed with
+``--fresh``. npl_xor2_1 and npl_mux2_1 ran side by side with four workers
+each on this machine's eight cores, each against the other cells' seeds, and
+their results were rebuilt with ``make library`` before npl_dff_tg_1 ran with
+eight workers against them. The headers in ``sizing/`` give the commit and
+the time. The runs used the loop as committed in cb8e3e5, with two
+differences. npl_xor2_1's run still voided a run on ngspice's singular-matrix
+warning even where gmin stepping then found the operating point (none of its
+candidates met that case), and npl_dff_tg_1's run already took a least delay
+that the overhead search could not pin down as the candidate's failure
+(commit e98a6df). A first start of npl_mux2_1's run and one of
+npl_dff_tg_1's had stopped on exactly these two cases, each as a tool
+failure, and both were started again from the seed.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +187,14 @@ npl_dff_tg_1's run was stopped by its cap of 240 evaluations
 (``--evaluations 240``, to fit the session), not by a round that took
 nothing, and every one of its 15 moves narrowed a clock inverter. A run to
 the full 600 evaluations has not been made (``signoff/pending``).
+
+A second run of npl_xor2_1 on a clean clone of commit cc47298 (``make
+library``, then ``naplait shrink npl_xor2_1`` with six workers, its sizing
+file written at 04:11 UTC on Sun Dec 20 2026) took 9 evaluations and no move
+in 74 s, kept every width, and ``make library CELLS=npl_xor2_1`` then left
+every committed view as it was. Only the sizing file's header and its PRBS7
+figures changed, the latter because the flip-flop had been resized since the
+first run (564.9 against 543.0 ps at the slow corner).
 
 No cell lost a site. npl_xor2_1's only area move, the AOI21 in one finger
 (8 sites) with 70 % of the two fingers' extra width, was tried in each of

@@ -17,7 +17,7 @@ from naplait import bench, cells, energy, spice, template
 from naplait.circuit import ROOT, Size, SizingError, check_size, limits
 from naplait.layout import PlanError
 
-LIMITS = ROOT / "signoff" / "naplait.limits.toml"
+LIMITS = spice.LIMITS
 SCRATCH = ROOT / "build" / "shrink"
 
 EVALUATIONS = 600
@@ -121,9 +121,10 @@ def resized(size: Size, factor: float, cap: float) -> Size | None:
 
 @dataclass(frozen=True)
 class Candidate:
-    move: str                   # a width move starts with its group's name
+    move: str
     kind: str                   # seed, width, column
     sizes: dict[str, Size]
+    group: str | None = None    # the group a width move changes
 
 
 def width_candidates(cell: str, sizes: dict[str, Size], factor: float) -> list[Candidate]:
@@ -133,7 +134,7 @@ def width_candidates(cell: str, sizes: dict[str, Size], factor: float) -> list[C
         size = sizes[group]
         moved = resized(size, factor, limit[group])
         if moved:
-            found.append(Candidate(f"{group} {size.w:.3f} to {moved.w:.3f}", "width", dict(sizes, **{group: moved})))
+            found.append(Candidate(f"{group} {size.w:.3f} to {moved.w:.3f}", "width", dict(sizes, **{group: moved}), group))
     return found
 
 
@@ -312,9 +313,6 @@ class History:
 
     def ended(self) -> bool:
         return any("ended" in record or record.get("finished") for record in self.records())
-
-    def finished(self) -> bool:
-        return any(record.get("finished") for record in self.records())
 
     def start_over(self) -> None:
         """Keeps an earlier history beside the new one."""

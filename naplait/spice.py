@@ -125,10 +125,23 @@ _ERROR = re.compile(
     re.I)
 
 
-# A singular matrix at the first operating point is a warning where ngspice then finds the point by
-# stepping gmin or the sources; the run is void only if no stepping completed.
+# A singular matrix at an operating point is a warning where ngspice then finds the point by stepping
+# gmin or the sources; the run is void unless the notes right after the warning say a stepping completed.
 _SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
+_NOTE = re.compile(r"^\s*note:", re.I)
 _STEPPED = re.compile(r"^\s*note: (dynamic gmin|gmin|source) stepping completed", re.I)
+
+
+def _recovered(lines: list[str], index: int) -> bool:
+    """Whether the notes that follow the warning at lines[index] end in a completed stepping."""
+    for line in lines[index + 1:]:
+        if not line.strip():
+            continue
+        if not _NOTE.match(line):
+            return False
+        if _STEPPED.match(line):
+            return True
+    return False
 
 
 @dataclass
@@ -177,7 +190,7 @@ def parse(deck: Path, stdout: str, stderr: str, returncode: int, step_limit: int
         measure = _MEASURE_ERROR.match(line)
         if measure and measure[1].lower() in failed:
             continue
-        if _SINGULAR.match(line) and any(_STEPPED.match(later) for later in lines[index + 1:]):
+        if _SINGULAR.match(line) and _recovered(lines, index):
             continue
         if _ERROR.search(line) and not _FAILED.match(line):
             problems.append(line.strip())

@@ -4,14 +4,15 @@ from pathlib import Path
 
 import pytest
 
-from naplait import cells, characterise, liberty, spice
+from naplait import bench, cells, characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = spice.corner("typ_1p20V_25C")
 SLEW_NS, LOAD_PF = 0.05, 0.01
 TOLERANCE = 0.015
 
-BENCHES = {"npl_xor2_1": ROOT / "benches" / "xor2.sp", "npl_mux2_1": ROOT / "benches" / "mux2.sp"}
+# the configuration's bench of each cell
+BENCHES = {"npl_xor2_1": "xor2", "npl_mux2_1": "mux2"}
 
 # Each figure of a bench: (related pin, side state as Liberty's when, table of the output edge)
 FIGURES = {
@@ -32,10 +33,7 @@ FIGURES = {
 
 def run_bench(cell: str, corner: spice.Corner, netlist_dir: Path, folder: Path) -> spice.Result:
     """The bench as signoff gets it, with the models, corner and netlist that signoff would supply."""
-    title, *body = BENCHES[cell].read_text().split("\n")
-    body = [line for line in body if line.strip().lower() != ".end"]
-    text = "\n".join([title, *spice.header(corner), f'.include "{netlist_dir / f"{cell}.spice"}"', *body,
-                      ".control", "set num_threads=1", "run", "quit", ".endc", ".end", ""])
+    text = bench.compose(bench.load()[BENCHES[cell]], corner, [netlist_dir / f"{cell}.spice"])
     return spice.run(folder, text)
 
 

@@ -18,11 +18,6 @@ FLIP_FLOP = EXTRACTED / "npl_dff_tg_1.spice"
 TYPICAL = spice.corner("typ_1p20V_25C")
 SLOW = spice.corner("slow_1p08V_125C")
 
-# deck and post step of each bench
-BENCHES = {
-    "dff_tg": (ROOT / "benches" / "dff_tg.sp", "overhead"),
-    "prbs7_path": (ROOT / "benches" / "prbs7_path.sp", "period"),
-}
 
 
 def locked_max(row: str) -> float:
@@ -46,17 +41,13 @@ def post(search: str, folder: Path) -> subprocess.CompletedProcess:
                           cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
 
 
-def run_bench(bench: str, corner: spice.Corner, netlists: list[Path], folder: Path) -> subprocess.CompletedProcess:
-    """The deck with the models, corner and cells that signoff supplies in place of its title, its output
-    kept as run.log, and then the post step."""
-    deck, search = BENCHES[bench]
-    body = [line for line in deck.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
-    text = "\n".join([f"* {bench} at {corner.name}", *spice.header(corner),
-                      *(f'.include "{netlist}"' for netlist in netlists), *body,
-                      f".param vdd={corner.vdd:g}", ".end", ""])
-    spice.run(folder, text)
+def run_bench(name: str, corner: spice.Corner, netlists: list[Path], folder: Path) -> subprocess.CompletedProcess:
+    """The deck with the models, corner and cells that signoff supplies, its output kept as run.log, and
+    then the post step as signoff starts it."""
+    entry = bench.load()[name]
+    spice.run(folder, bench.compose(entry, corner, netlists))
     (folder / "run.log").write_text((folder / "stdout.log").read_text() + (folder / "stderr.log").read_text())
-    return post(search, folder)
+    return post(entry.post, folder)
 
 
 def built(path: Path) -> Path:

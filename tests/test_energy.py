@@ -414,7 +414,7 @@ def bit_time_energies(plan: energy.GatePlan, data: np.ndarray) -> list[float]:
 
 def hand_mismatches(library: liberty.Group, plan: energy.GatePlan, measured: list[float],
                     load_edge: str = "rise") -> list[str]:
-    """The Liberty by hand against the run, over the bit times in which exactly one input moves X: the arc's
+    """A hand sum over the Liberty against the run, over the bit times in which exactly one input moves X: the arc's
     internal energy, C V^2 of the load on each edge of load_edge, and C V^2 of the pin's Liberty capacitance
     when the pin rises, nearest 50 ps and 10 fF. Bit times in which A and B move together have no arc."""
     cell = library.one("cell", "npl_xor2_1")

@@ -207,7 +207,10 @@ def test_a_seed_at_101_percent_of_the_row_is_upsized_until_it_meets_it(tmp_path)
     history = shrink.History(tmp_path / "history.jsonl")
     result = shrink.run(CELL, seed_sizes(), model, history, CORNERS, limit=40, log=quiet)
     taken = result.accepted[1:]
-    assert taken and taken[0].kind == "width" and taken[0].move.split()[1] < taken[0].move.split()[3]
+    seed = seed_sizes()
+    assert taken and taken[0].kind == "width"
+    assert [group for group in seed if taken[0].sizes[group].w > seed[group].w] and \
+        not [group for group in seed if taken[0].sizes[group].w < seed[group].w]
     assert not result.missed
     assert result.best.value(ROW, SLOW) <= ROW.aim
 

@@ -188,7 +188,9 @@ def test_a_singular_matrix_is_a_tool_failure_unless_stepping_found_the_point():
     warning = "Warning: singular matrix:  check node n.x6.x13.nsg13_lv_nmos#GP\n"
     stepped = warning + "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     assert spice.parse(Path("deck.sp"), stdout, stepped, 0).figure("delay_ps") == pytest.approx(115.955)
+    later = warning + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+        "Note: Starting source stepping\nNote: source stepping completed\n"
     for stderr in (warning, warning + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
-                   "Note: Dynamic gmin stepping completed\n" + warning):
+                   "Note: Dynamic gmin stepping completed\n" + warning, later):
         with pytest.raises(spice.SimulationError, match="singular matrix"):
             spice.parse(Path("deck.sp"), stdout, stderr, 0)

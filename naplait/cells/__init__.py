@@ -62,5 +62,5 @@ def width_moves(name: str, factors=(0.9, 1.1), sizes: dict[str, Size] | None = N
     """(group, width) of each of the sizing loop's width moves by these factors."""
     from naplait import shrink
     sizes = sizing(name) if sizes is None else sizes
-    return [(candidate.move.split()[0], candidate.sizes[candidate.move.split()[0]].w)
+    return [(candidate.group, candidate.sizes[candidate.group].w)
             for factor in factors for candidate in shrink.width_candidates(name, sizes, factor)]

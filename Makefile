@@ -4,7 +4,7 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 NAPLAIT := $(PYTHON) -m naplait.cli
-CELLS := npl_xor2_1 npl_mux2_1 npl_dff_tg_1
+CELLS := npl_xor2_1 npl_mux2_1 npl_dff_tg_1 npl_dff_c2mos_1 npl_dff_tspc_1
 TIMED := tools/timed
 TYPICAL := naplait_typ_1p20V_25C.lib
 

@@ -1,9 +1,11 @@
 npl_dff_tg_1 overhead, least D-to-Q delay over the data arrival, 50 ps input slews (20 % to 80 %), 10 fF load
+* Written by python -m naplait.bench from benches/flop_overhead.spt; edit the template and rerun
 * One flip-flop for each D edge, both on one clock. The clock's first edge at 50 ps stores the opposite
 * of the new value, and the second, at 1300 ps (50 %), takes the new one. A coarse sweep of the set-up
-* (clock 50 % less D 50 %) is followed by a golden-section search around the least delay of each edge,
-* both edges in the same transients. Each point prints as "point EDGE SETUP_PS DQ_PS", or "missed"
-* in place of the delay where Q did not end on the new value. naplait.searches picks the figures.
+* (clock 50 % less D 50 %) from -100 ps, as a dynamic flip-flop can capture a D that comes just after
+* the edge, is followed by a golden-section search around the least delay of each edge, both edges in
+* the same transients. Each point prints as "point EDGE SETUP_PS DQ_PS", or "missed" in place of the
+* delay where Q did not end on the new value. naplait.searches picks the figures.
 
 .param slew=50p
 .param ramp={slew/0.6}
@@ -32,7 +34,7 @@ vvss vss 0 0
 set num_threads=1
 * times in ps
 let edge = 1300
-let first = 0
+let first = -100
 let last = 400
 let step = 20
 let coarse = (last - first) / step + 1

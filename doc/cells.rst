@@ -29,17 +29,17 @@ which is the order of the schematic's ``.subckt`` line and of the LEF.
      - D flip-flop, rising edge
      - D CLK Q VDD VSS
      - static master-slave with transmission gates
-     - not built yet, first release
+     - built, first release
    * - npl_dff_c2mos_1
      - D flip-flop, rising edge
      - D CLK Q VDD VSS
      - inverter, two clocked-CMOS latches, static Q inverter
-     - not built yet, first release
+     - built, first release
    * - npl_dff_tspc_1
      - D flip-flop, rising edge
      - D CLK Q VDD VSS
-     - true single-phase clock
-     - not built yet, first release
+     - true single-phase clock, static Q inverter
+     - built, first release
    * - npl_srlatch_1
      - clocked SR latch, S and R never high together
      - S R CLK Q QN VDD VSS
@@ -338,73 +338,192 @@ a new plan except the transmission gates' PMOS at 110 %, and
 ``tests/test_dff_tg_layout.py`` runs the kit's DRC on all the others in one
 run.
 
-Its figures against the kit's flip-flop are below. Ours come from the
-committed Liberty and the extracted cell, the kit's from its own Liberty and
-its schematic netlist (no wiring), and both were printed by
-``benches/cases/dff_table.py`` (Sun Dec 20 03:55 UTC 2026, on the library
-of this commit, with the loop's sizing). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold at
-100 ps data and clock slews, for rising and falling D. Overhead is the
-``dff_tg`` bench (50 ps slews, 10 fF, worse D edge). Energy per bit is the
-supply energy per cycle with the PRBS7 sequence on D at 1.5 GHz and 10 fF on
-Q, with CLK and D from sg13g2_inv_1 on the measured supply
-(``naplait.energy``). Leakage is the mean over the Liberty's states.
+npl_dff_c2mos_1
+~~~~~~~~~~~~~~~
+
+A master-slave flip-flop of two clocked-CMOS latches (Designing Sequential
+Logic Circuits, section 6.3.3), 14 transistors:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 18 18
+   :widths: 26 14 60
 
-   * - Figure
-     - npl_dff_tg_1, typ
-     - sg13g2_dfrbpq_1, typ
-     - npl_dff_tg_1, slow
-     - sg13g2_dfrbpq_1, slow
-   * - Sites, area
-     - 17, 30.85 um2
-     - 27, 48.99 um2
-     - 17, 30.85 um2
-     - 27, 48.99 um2
-   * - Clock to Q, rise / fall
-     - 187 / 189 ps
-     - 198 / 191 ps
-     - 289 / 295 ps
-     - 300 / 295 ps
-   * - Set-up, rise / fall
-     - 35 / 5 ps
-     - 127 / 121 ps
-     - 57 / 9 ps
-     - 208 / 187 ps
-   * - Hold, rise / fall
-     - -7 / 28 ps
-     - -72 / -43 ps
-     - -9 / 43 ps
-     - -115 / -58 ps
-   * - Overhead
-     - 229 ps
-     - 324 ps
-     - 358 ps
-     - 517 ps
-   * - Energy per bit
-     - 49.5 fJ
-     - 45.1 fJ
-     - 39.9 fJ
-     - 36.1 fJ
-   * - CLK / D capacitance
-     - 2.14 / 3.64 fF
-     - 2.77 / 1.42 fF
-     - 2.00 / 3.50 fF
-     - 2.59 / 1.35 fF
-   * - Leakage
-     - 469 pW
-     - 511 pW
-     - 2564 pW
-     - 2384 pW
+   * - Stage
+     - Transistors
+     - Function
+   * - clock inverter
+     - 2
+     - cb = !CLK
+   * - D inverter
+     - 2
+     - dn = !D, so that D reaches gates only
+   * - master
+     - 4
+     - m = !dn while CLK is low (PMOS stack dn over CLK, NMOS stack cb over
+       dn), m floats while CLK is high
+   * - slave
+     - 4
+     - s = !m while CLK is high (PMOS stack m over cb, NMOS stack CLK over
+       m), s floats while CLK is low
+   * - output inverter
+     - 2
+     - Q = !s
 
-Our flip-flop is 37 % smaller, its overhead is about 30 % lower, and it
-spends 10 % more energy per bit. The extra energy comes with the wide data
-path, which also makes the D pin larger. Each round of the loop takes the
-move that saves most energy, and up to the run's cap of 240 evaluations that
-was always a clock inverter, so the data path is still the seed's. The kit's
-cell has the more negative hold times.
+Two clocked-CMOS latches in series are non-inverting, so the slave's output
+could be pin Q. Q would then be a storage node that nothing drives while CLK
+is low, and a routed neighbour could couple it toward the next gate's
+threshold (row 14 of ``doc/design_review.rst``). Q is therefore driven by a
+static inverter, and the inverter at D keeps the polarity, so both storage
+nodes (m and s) stay inside the cell. ``tests/test_dynamic_flops.py`` stores
+a 1, lets two neighbours couple into Q with 4 fF each and fall while CLK is
+low (10 fF load, slow corner), and requires Q back within 10 % of VDD a
+nanosecond later. The extracted cell dips to about 0.82 V and comes back to
+1.08 V. The same test on the schematic without the output inverter, with s
+on the pin, drops to 0.66 V and stays there.
+
+Each latch puts its clocked devices next to its output, so a rising CLK cuts
+the master off at once through its PMOS and a moment later, when cb falls,
+through its NMOS. While both CLK and cb are high only pull-downs are on in
+both latches, and a new bit could only pass by pulling m down and then s
+down, which the inversion between them forbids. The hold times in the table
+below show the overlap doing no harm.
+
+The cell is 12 sites wide (5.76 um, 21.77 um2, against the area goal of
+29.39 um2). Its gate columns are, from the left, D, dn, the master's clocked
+pair (PMOS on CLK, NMOS on cb), the clock inverter, the slave's clocked pair
+(PMOS on cb, NMOS on CLK), m and s, with a diffusion break after the master
+and one after the clock inverter. Two breaks are the least that any order
+allows, because five chains of devices end on VDD. With both clocked pairs
+beside the clock inverter CLK joins its three gates in poly, by a strap over
+the PMOS row and one under the NMOS row, and only the pin needs a gate
+contact. Each cb half leaves its column in a short poly jog just past its own
+row and takes its contact in the neighbouring break, next to cb's drains.
+Poly links between the rows, as in npl_dff_tg_1, would have capped the
+PMOS widths. m is the one net in Metal2 (a jumper over cb's and s's drains),
+which the LEF declares as an obstruction. The columns lie where the gate
+lengths and the rules put them, so every width move keeps 12 sites, and
+``tests/test_c2mos_layout.py`` runs the kit's DRC on the seed, every 10 %
+move, and every group at its floor and at its row's maximum in one run.
+
+npl_dff_tspc_1
+~~~~~~~~~~~~~~
+
+The true single-phase clock flip-flop of section 6.3.5, 12 transistors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Stage
+     - Transistors
+     - Function
+   * - first stage
+     - 3
+     - x = !D while CLK is low (PMOS D over CLK, NMOS D)
+   * - second stage
+     - 3
+     - y precharged high while CLK is low, y = !x after the rising edge
+       (NMOS x over CLK)
+   * - third stage
+     - 4
+     - qb = !y while CLK is high (PMOS y in two fingers, NMOS CLK over y),
+       qb floats while CLK is low
+   * - output inverter
+     - 2
+     - Q = !qb
+
+Only CLK clocks the cell, with no inverter of its own, so the CLK pin
+carries every clocked gate. D drives the first stage's gates only, and Q
+comes from a static inverter. The third stage's pull-up is drawn as two
+fingers of one group, because the PMOS row needs a sixth device to pair
+with the second stage's x device in a split column.
+
+While the cell holds 0, y is precharged high and qb is high. On each rising
+edge y and qb begin to discharge together, because the third stage's
+pull-down is on until y has fallen. qb then dips and Q pulses although its
+value does not change (row 15 of ``doc/design_review.rst``). The bench
+``dff_tspc`` measures Q's highest level over four clock edges with D held
+low, at 10 and 600 ps of clock slew (the Liberty table's extremes) and 1 and
+60 fF of load, and prints the worst as ``q_glitch_pct``, which the row
+dff_tspc_glitch bounds at 20 % of VDD at both corners. The sizing loop has
+that row among its targets, so no move can buy energy with a glitch.
+``tests/test_glitch.py`` reads the four peaks a second time from the
+waveforms, checks the slews and loads against the Liberty tables, and
+requires a cell whose second stage is at the width floor against a
+full-width third stage to fail the row (it gives over 100 %, since Q
+captures the wrong value).
+
+The cell is 10 sites wide (4.80 um, 18.14 um2, against the goal of
+24.49 um2), drawn in poly and Metal1 alone. The rows are::
+
+    PMOS  VDD MP1 a MP2 x | VDD MP3 y | VDD MP5a qb MP5b VDD MPq Q
+    NMOS  x MN1 VSS MN4 b MN3 y | qb MN5 c MN6 VSS MNq Q
+
+so the gate columns are D, CLK, a split column (the precharge PMOS on CLK
+over the x NMOS), a split column (a y PMOS over the third stage's CLK NMOS),
+y and qb. CLK joins in poly, by a strap over the PMOS row from column 1 to
+column 2 and a jog between the rows from column 2's PMOS half to column 3's
+NMOS half. y's drains meet in one straight Metal1 strip over that jog, and x
+and qb each join their drains along a low Metal1 wire. In this order no two
+nets cross, so the cell needs no Metal2; the order that puts x's drains at
+both ends of the rows needed two jumpers and 11 sites. Between the rows the
+two split columns stack the x gate contact, the CLK jog and the y gate
+contact, so eval_n and out_p share that height (their sum at most
+1.59 um), and the plan cannot draw every group at its row's maximum
+(``signoff/pending``). ``tests/test_tspc_layout.py`` runs the kit's DRC on
+the seed, every 10 % move and the all-floor sizing, and keeps the
+all-maximum sizing as a listed miss.
+
+Retention
+~~~~~~~~~
+
+The C2MOS and TSPC flip-flops keep their bit as charge on a node that
+nothing drives for one clock phase, so each has a longest safe phase. The
+charge leaks away through subthreshold current, which grows as the
+threshold falls, so a typical or fast die at 125 C holds its bit for less
+time than a slow one. The command bench ``retention``
+(``naplait/retention.py``) therefore runs each cell with the kit's mos_tt,
+mos_ss and mos_ff models at 125 C and 1.32 V, whatever the sign-off corner.
+For each phase (CLK held high or low) and each stored value v it stores v
+with normal clock edges, moves D to !v, which leaves one off device between
+each storage node and the wrong rail, and holds CLK for the trial time. The
+bit has come out right if Q stays within 10 % of v's rail until the edge
+that captures !v, and then takes !v. One ngspice run per case tries the 1 us
+bound first, then 1 ns, then bisects on a log scale to 2 %. A case that holds
+at 1 us is printed as that bound and flagged, never as a measured time.
+
+RETENTION_TABLE
+
+A hand estimate checks the bench at its worst C2MOS case: the slave's node
+s at mos_ff in the low phase, storing 1 with D at 0. Its capacitance (about
+4.3 fF, from the extracted netlist and an operating point) over the
+leakage of the off stack that discharges it (13.9 nA at 0 V, from a DC run),
+integrated over the swing until Q leaves its band (s near 0.56 V), gives
+240 ns against the bench's 243 ns (``tests/test_retention.py``, within
+25 %, so a factor of 2 fails).
+
+Against the kit's flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables below set our three flip-flops against the kit's sg13g2_dfrbpq_1
+at each corner. Ours come from the committed Liberty and the extracted
+cells, the kit's from its own Liberty and its schematic netlist (no wiring),
+and all were printed by ``benches/cases/dff_table.py`` (TABLE_RUN). Clock to Q
+is at 50 ps clock slew into 10 fF, set-up and hold at 100 ps data and clock
+slews, for rising and falling D. Overhead is each cell's own bench (50 ps
+slews, 10 fF, worse D edge), the kit's cell on ``dff_tg``. Energy per bit is
+the supply energy per cycle with the PRBS7 sequence on D at 1.5 GHz and
+10 fF on Q, with CLK and D from sg13g2_inv_1 on the measured supply
+(``naplait.energy``). Leakage is the mean over the Liberty's states, and
+retention the ``retention`` bench's shortest case, which is the same at
+both corners because the bench runs its own.
+
+FLOP_TABLES
+
+FLOP_SUMMARY
+
+Characterisation of the flip-flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Set-up, hold and the least pulse widths come from bisections on the
 extracted netlist, one ngspice run each (``naplait/sequential.py``). A
@@ -414,38 +533,35 @@ clock to Q. Each search starts around its neighbour's result on the grid.
 The constraint grid is 10, 100 and 600 ps of data by clock slew, and the
 pulse widths are taken at 10, 50, 200 and 600 ps of clock slew. At the
 slower clock slews the least pulse is narrower than a full-swing ramp, so
-the search shapes it as a triangle that turns back short of the rail.
-Leakage is
-a DC solution per state (D, CLK and the stored bit), seeded with each net's
-level at the end of a transient that stored the bit, because the keepers'
-stack nodes float and take hundreds of nanoseconds to settle in a transient.
-It counts every source, the inputs' gate current too. The CLK pin's energy
-is given for D = Q at both levels (Q still on both edges) and for D against
-Q, where the falling edge opens the master on the new bit and the rising
-edge's energy sits on Q's arc, so that group's rise is zero. D's energy is
-given with CLK high (only the D inverter switches) and low (the master
-follows).
+the search shapes it as a triangle that turns back short of the rail. The
+CLK pin's energy is given for D = Q at both levels (Q still on both edges)
+and for D against Q, where the falling edge opens the master on the new bit
+and the rising edge's energy sits on Q's arc, so that group's rise is zero.
+D's energy is given with CLK high and with CLK low.
 
-The C2MOS and TSPC flip-flops are not built yet. They will follow the rules
-below.
+The dynamic cells need three things more. A D edge that comes late can
+leave a dynamic node part-way, and Q then takes the right value and falls
+back a nanosecond or two later, so their trials read Q 3 ns after the usual
+settling time. The hold searches set D up for the captured bit while CLK is
+still high after the first edge, which leaves the TSPC's stack node under y
+low rather than precharged and is the harder history (its hold at 100 ps of
+clock slew moved 4 ps later). And the hold searches reach back as far as D's
+edges allow, since a clocked-CMOS master keeps the old bit for a D edge more
+than 350 ps before a slow clock edge. signoff's arcs check found the first of
+these, and ``tests/test_dynamic_flops.py`` the second, as a hold table a few
+picoseconds too optimistic.
 
-**npl_dff_c2mos_1.** Two clocked-CMOS latches in series are non-inverting, so
-the second latch's output could be pin Q, but then Q is a storage node that
-nothing drives while CLK is low, and a routed neighbour can couple it towards
-the next gate's threshold. Q is therefore driven by a static inverter, and an
-inverter at D keeps the polarity. Both storage nodes stay inside the cell.
-
-**npl_dff_tspc_1.** While the flip-flop holds 0, each rising clock edge starts
-discharging the middle stage and the last stage together, and Q can pulse
-high even though its value does not change. The loop gets a target, and the
-library a bench, for Q's peak with 0 repeated on D: it must stay under 20 %
-of VDD at both corners, at the least and greatest clock slew of the Liberty
-tables and at the least and greatest load.
-
-**Retention.** The C2MOS and TSPC flip-flops store charge, so each has a
-longest safe clock phase. The stored charge leaks away through subthreshold
-current, which grows as the threshold falls, so a typical or fast die holds
-its bit for less time than a slow one at the same temperature. Retention of
-both stored values is measured at 125 C with mos_tt and mos_ss, and with the
-kit's fast models (mos_ff) at the highest supply. The shortest of these times
-is stated here as the cell's limit.
+Leakage is a DC solution per state (D, CLK and the stored bit), seeded with
+each net's level at the end of a transient that stored the bit, because the
+keepers' stack nodes of npl_dff_tg_1 float and take hundreds of nanoseconds
+to settle in a transient. It counts every source, the inputs' gate current
+too. In the dynamic cells the same operating point lets a storage node that
+nothing drives float to its leakage balance, so their leakage is the current
+once the clock has stopped for longer than the retention. Where the bit
+cannot survive that, the state gives the current of its inputs with the bit
+gone, and where a storage node settles mid-rail under a static stage, it
+gives that stage's crossover current: npl_dff_tspc_1 with CLK and D both
+high draws LEAK_TSPC at the typical corner once y has leaked down, and
+npl_dff_c2mos_1 with its master holding draws LEAK_C2MOS. A clock that stops
+low, with D low, keeps both cells near their static leakage. Their leakage
+while the bit is still held is not characterised (``signoff/pending``).

@@ -33,11 +33,19 @@ the loop on model evaluators and on the real evaluator with planted ngspice
 output, and the command line on bad input, but no real loop run and no
 ``signoff sim`` confirmation. That review reported rows 34 to 45.
 
-Several fixes concern parts that are not built yet: the flip-flops, the SR
-latch and its ``sr_ratio`` bench, the sizing loop, the demonstrator arrays
-and their stream bench, the routed block with ``flow/tapcell.tcl`` and
-``flow/make_tracks.tcl``, and the planted faults. Their tests are written
-together with those parts.
+The two dynamic flip-flops (npl_dff_c2mos_1 and npl_dff_tspc_1) and their
+benches were read against the plan by one more fresh reviewer, who ran short
+ngspice decks on the extracted cells at their hand seeds (the glitch over
+clock slews and after long phases, charge sharing, a shift register at
+mos_ff and -40 C, retention at the skewed corners, the leakage decks) and the
+overhead bench on a schematic cut into a latch. That review ran no
+``signoff`` check and did not read the energy bench, the routed block or the
+documents. It reported rows 46 to 51.
+
+Several fixes concern parts that are not built yet: the SR latch and its
+``sr_ratio`` bench, the demonstrator arrays and their stream bench,
+``flow/tapcell.tcl``, and the planted faults that come with them. Their tests
+are written together with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +247,12 @@ together with those parts.
      - major
      - Q is driven by a static inverter, with an inverter at D to keep the
        polarity (``doc/cells.rst``).
-     - A test of the rule, written with the cell.
-     - Not built yet. Comes with the C2MOS flip-flop.
+     - ``tests/test_dynamic_flops.py``: a stored 1 with two neighbours
+       coupled into Q by 4 fF each, falling while CLK is low at the slow
+       corner, is back within 10 % of VDD a nanosecond later on both dynamic
+       flip-flops, while the schematic cut to put the slave's node on the pin
+       stays at 0.66 V.
+     - Fixed.
    * - 15
      - While npl_dff_tspc_1 holds 0, each rising clock edge can discharge
        the last stage's output with the middle one and pulse Q, and no row
@@ -249,9 +261,12 @@ together with those parts.
      - A loop target and a bench: with 0 repeated, Q's peak stays under
        20 % of VDD at both corners, at the extreme clock slews and the least
        and greatest loads (``doc/cells.rst``).
-     - The Q-peak bench at both corners, and the same figure as a target of
-       the loop.
-     - Not built yet. Comes with the TSPC flip-flop.
+     - Row dff_tspc_glitch (bench ``dff_tspc``) at both corners, a target of
+       the loop's runs (``doc/shrink.rst``), and ``tests/test_glitch.py``:
+       the peaks read again from the waveforms, the slews and loads against
+       the Liberty tables, and a third stage that outruns the second failing
+       the row.
+     - Fixed.
    * - 16
      - Retention measured at ss only takes the corner that leaks least, so a
        typical or fast die at 125 C loses its bit inside the stated time.
@@ -259,8 +274,10 @@ together with those parts.
      - Retention of both stored values at 125 C with mos_tt, mos_ss, and
        mos_ff at the highest supply, and the shortest time is stated
        (``doc/cells.rst``).
-     - The retention bench at the three process corners.
-     - Not built yet. Comes with the C2MOS and TSPC flip-flops.
+     - The command bench ``retention`` (rows dff_c2mos_retention and
+       dff_tspc_retention) and ``tests/test_retention.py``, with a hand
+       estimate of the worst C2MOS case.
+     - Fixed.
    * - 17
      - A change of size can need a new plan. Widths are capped by the row
        (NMOS 0.96 um, PMOS 1.24 um) and by poly straps, fingers are columns of
@@ -590,4 +607,67 @@ together with those parts.
      - ``tests/test_shrink.py``, a garbled history, a missing figure, and a
        wrong output (rejected) against an energy run that cannot be set up
        (run stopped).
+     - Fixed.
+   * - 46
+     - Fresh review of the dynamic flip-flops, finding 1. Their leakage was
+       the supplies' mean current over 0.2 ns that began 0.4 ns after D
+       settled, which is mostly nodes still settling (-516 pW in one state of
+       npl_dff_c2mos_1 at the slow corner, 31.7 nW over all states). A DC
+       operating point in turn lets a storage node float to its leakage
+       balance, losing the bit or leaving it mid-rail.
+     - major
+     - Each state is the DC operating point, seeded with the transient's
+       levels, as for npl_dff_tg_1 and as signoff's arcs check compares it.
+       For a dynamic cell that is the current once the clock has stopped for
+       longer than the retention, and ``doc/cells.rst`` says so; a state
+       whose bit the operating point loses gives the current of its inputs
+       with the bit gone. The leakage while the bit is still held is not
+       characterised (``signoff/pending``, plan:characterise:held_leakage).
+     - signoff's arcs check (leakage, within a factor of 1.35) and
+       ``tests/test_sequential.py``, a state that loses Q failing a static
+       cell only.
+     - Partly fixed, the rest open.
+   * - 47
+     - Finding 2. The overhead bench passed a C2MOS schematic whose slave
+       clocks were swapped, a latch open while CLK is low, at 234 ps with a
+       clock to Q of -165 ps.
+     - minor
+     - A point whose Q crosses at or before the clock's 50 % point fails the
+       search: the cell is transparent.
+     - ``tests/test_dff_benches.py``, a point 260 ps before the edge on
+       either D edge, and one just after it accepted.
+     - Fixed.
+   * - 48
+     - Finding 3. The test of the bare storage node wrote its netlist into
+       the folder that the run empties first, so it never ran.
+     - minor
+     - The netlist and the run have folders of their own.
+     - ``tests/test_dynamic_flops.py``.
+     - Fixed.
+   * - 49
+     - Finding 4. The hold search's floor let D's return start before the
+       edge that set up the captured bit had ended, which ngspice takes
+       without an error.
+     - minor
+     - The floor keeps the return after that edge.
+     - ``tests/test_sequential.py``, the timeline at the floor for three
+       slew pairs.
+     - Fixed.
+   * - 50
+     - Finding 5. No test ran the ``dff_c2mos`` or ``dff_tspc`` bench, on a
+       stuck cell or on the cell, and no D-to-Q run checked their set-up.
+     - minor
+     - The stuck-cell case and the slow-corner run with its clock to Q
+       against the slow Liberty cover all three flip-flop benches, and the
+       D-to-Q runs at each edge's Liberty set-up cover both dynamic cells.
+     - ``tests/test_dff_benches.py`` and ``tests/test_flop_liberty.py``.
+     - Fixed.
+   * - 51
+     - Finding 6. A measure at a transient's last point failed once the stop
+       time rounded past it (the leakage states, and a hold search's
+       reference run at a new ceiling).
+     - minor
+     - Every characterisation transient runs one largest step past the time
+       it is read at.
+     - The characterisation runs of ``make test``.
      - Fixed.

@@ -44,11 +44,22 @@ corners, aimed 3 % inside each row (a row's maximum times 0.97):
    * - npl_dff_tg_1
      - dff_tg_overhead, prbs7_loop_period
      - 388.0 ps, 646.7 ps
+   * - npl_dff_c2mos_1
+     - dff_c2mos_overhead
+     - 388.0 ps
+   * - npl_dff_tspc_1
+     - dff_tspc_overhead, dff_tspc_glitch
+     - 388.0 ps, 19.4 %
 
 The delay rows are taken at 10 fF, so they alone would let the loop slow Q and
 X under the slices' real loads. That is why npl_xor2_1 and npl_dff_tg_1 also
 hold ``prbs7_loop_period``, the least clock period of the PRBS7 feedback
 with an XOR2 input, a MUX2 data input and 5 fF of wire on each Q.
+npl_dff_tspc_1 also holds ``dff_tspc_glitch``, Q's highest level while 0
+repeats, so that no move can narrow its second stage until Q pulses on every
+clock edge. Both of its rows come from one run of the ``dff_tspc`` bench at
+each corner, and a shrinking round screens every candidate on both at the
+slow corner.
 
 The figures come from the same decks that signoff runs (``benches/``), run by
 our own ngspice runner on the candidate's extraction. Energy per bit is the

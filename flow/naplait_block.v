@@ -4,7 +4,9 @@ module naplait_block (
   input LOAD,
   input [7:0] D,
   output PRBS_OUT,
-  output SER_OUT
+  output SER_OUT,
+  output npl_dff_c2mos_1_Q,
+  output npl_dff_tspc_1_Q
 );
 
   wire high, low;
@@ -214,6 +216,18 @@ module naplait_block (
     .CLK(CLK),
     .D(ser_d[8]),
     .Q(ser_q[8])
+  );
+
+  npl_dff_c2mos_1 extra_npl_dff_c2mos_1 (
+    .D(D[0]),
+    .CLK(CLK),
+    .Q(npl_dff_c2mos_1_Q)
+  );
+
+  npl_dff_tspc_1 extra_npl_dff_tspc_1 (
+    .D(npl_dff_c2mos_1_Q),
+    .CLK(CLK),
+    .Q(npl_dff_tspc_1_Q)
   );
 
 endmodule

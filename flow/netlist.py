@@ -71,24 +71,31 @@ def write(flip_flop_cell=FLIP_FLOP):
         body.append(instance(MUX2, f"ser_mux_{k}", {"A0": shifted, "A1": f"D[{k - 1}]", "S": "LOAD", "X": f"ser_d[{k}]"}))
         body.append(flip_flop(flip_flop_cell, f"ser_flop_{k}", f"ser_d[{k}]", f"ser_q[{k}]"))
 
-    # Row cells that no slice uses, each on its own output. Tap and fill cells have no output and are
+    # Row cells that no slice uses, each on its own output. Flip-flops that no slice uses form a chain
+    # from D[0], so that each Q also drives the next one's D. Tap and fill cells have no output and are
     # left to the flow's tap and fill steps.
     outputs = ["PRBS_OUT", "SER_OUT"]
     used = {XOR2, MUX2, flip_flop_cell}
+    data, previous = 0, None
     for cell in row_cells():
         found = ports(cell) if cell not in used else []
         if not any(direction == "output" for direction, _ in found):
             continue
-        pins, data = {}, 0
+        pins = {}
+        chained = {pin for _, pin in found} == {"D", "CLK", "Q"}
         for direction, pin in found:
             if direction == "output":
                 pins[pin] = f"{cell}_{pin}"
                 outputs.append(pins[pin])
             elif pin == "CLK":
                 pins[pin] = "CLK"
+            elif chained and previous:
+                pins[pin] = previous
             else:
                 pins[pin] = f"D[{data % 8}]"
                 data += 1
+        if chained:
+            previous = pins["Q"]
         body.append(instance(cell, f"extra_{cell}", pins))
 
     header = [

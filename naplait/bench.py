@@ -52,6 +52,9 @@ def load(config: Path = CONFIG, root: Path = ROOT) -> dict[str, Bench]:
         raise BenchError(f"cannot read the benches of {config}: {error}") from error
     found = {}
     for entry in entries:
+        # command benches run themselves
+        if "command" in entry:
+            continue
         if "deck" not in entry:
             raise BenchError(f"bench {entry.get('name')} of {config} has no deck")
         post = None
@@ -85,12 +88,52 @@ def run(bench: Bench, corner: spice.Corner, netlists: list[Path], folder: Path) 
         return dict(result.values)
     log = (folder / "stdout.log").read_text(errors="replace") + (folder / "stderr.log").read_text(errors="replace")
     (folder / "run.log").write_text(log)
+    # the deck's own figures, where it prints any beside the search's points
+    printed = {name: value for name, value in result.values.items() if value is not None}
     try:
-        return POSTS[bench.post](log)
+        return {**printed, **POSTS[bench.post](log)}
     except searches.CircuitFailure as error:
         raise CircuitFailure(f"{bench.name} at {corner.name}: {error} ({result.deck})") from None
     except searches.SearchError as error:
         raise spice.SimulationError(f"{result.deck}: {bench.name}'s output cannot be read: {error}") from None
+
+
+# The flip-flops' overhead benches, written from one template; the TSPC bench adds the Q glitch runs
+FLOP_BENCHES = {"dff_tg": "npl_dff_tg_1", "dff_c2mos": "npl_dff_c2mos_1", "dff_tspc": "npl_dff_tspc_1"}
+GLITCH_BENCHES = ("dff_tspc",)
+OVERHEAD_TEMPLATE = ROOT / "benches" / "flop_overhead.spt"
+GLITCH_TEMPLATE = ROOT / "benches" / "flop_glitch.spt"
+TITLE = ("{cell} overhead{glitch}, least D-to-Q delay over the data arrival, 50 ps input slews "
+         "(20 % to 80 %), 10 fF load")
+
+
+def flop_deck(name: str) -> str:
+    cell = FLOP_BENCHES[name]
+    netlist, control = "", ""
+    if name in GLITCH_BENCHES:
+        netlist, _, control = GLITCH_TEMPLATE.read_text().partition(".control\n")
+        if not control:
+            raise BenchError(f"{GLITCH_TEMPLATE} has no .control part")
+    text = OVERHEAD_TEMPLATE.read_text()
+    for mark in ("<<TITLE>>", "<<CELL>>", "<<NETLIST>>\n", "<<CONTROL>>"):
+        if mark not in text:
+            raise BenchError(f"{OVERHEAD_TEMPLATE} has no {mark.strip()}")
+    title = TITLE.format(cell=cell, glitch=" and Q glitch" if name in GLITCH_BENCHES else "")
+    sources = ", ".join(path.relative_to(ROOT).as_posix() for path in
+                        (OVERHEAD_TEMPLATE, *((GLITCH_TEMPLATE,) if name in GLITCH_BENCHES else ())))
+    text = text.replace("<<TITLE>>", f"{title}\n* Written by python -m naplait.bench from {sources}; edit the template and rerun")
+    text = text.replace("<<NETLIST>>\n", netlist).replace("<<CONTROL>>", control)
+    return text.replace("<<CELL>>", cell)
+
+
+def write_flop_decks(folder: Path = ROOT / "benches") -> list[Path]:
+    from naplait.views import write_atomic
+    written = []
+    for name in FLOP_BENCHES:
+        path = Path(folder) / f"{name}.sp"
+        write_atomic(path, flop_deck(name))
+        written.append(path)
+    return written
 
 
 def settled_clock_to_q(text: str) -> float:
@@ -105,3 +148,8 @@ def settled_clock_to_q(text: str) -> float:
         latest = max(measured, key=lambda point: point.setup)
         worst.append(latest.delay - latest.setup)
     return max(worst)
+
+
+if __name__ == "__main__":
+    for path in write_flop_decks():
+        print(f"wrote {path.relative_to(ROOT)}")

@@ -56,6 +56,7 @@ class Circuit:
     clocked_on: str | None = None   # a flip-flop's clock pin; its outputs' function is then IQ
     next_state: str | None = None
     fingers: dict[str, int] = field(default_factory=dict)   # groups whose fingers are devices, with their counts
+    dynamic: bool = False           # stores charge on nodes that nothing drives in some clock phase
 
     @property
     def ports(self) -> list[str]:

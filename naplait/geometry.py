@@ -24,6 +24,11 @@ def snap(value_um: float) -> int:
     return int(round(value_um * NM / 5.0)) * 5
 
 
+def up(value: int, step: int) -> int:
+    """value rounded up to a whole number of steps"""
+    return -(-value // step) * step
+
+
 @dataclass(frozen=True)
 class Rect:
     layer: tuple[int, int]

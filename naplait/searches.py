@@ -12,6 +12,10 @@ from pathlib import Path
 # The least delay must lie between two measured neighbours at most this far apart, ps
 REFINED_PS = 0.5
 
+# Delays this close to the least are one least delay: a point's time steps alone move it by up to about
+# 0.03 ps (a coarse point 0.023 ps under a flat bottom that the golden-section search had bracketed)
+NOISE_PS = 0.05
+
 EDGES = ("rise", "fall")
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -74,13 +78,30 @@ def read_points(text: str) -> dict[str, list[Point]]:
     return found
 
 
-def least(points: list[Point], refined: float = REFINED_PS) -> Point:
-    """The point of least delay, once its nearest neighbours on both sides were measured, lie higher,
-    and are at most refined apart."""
+def least(points: list[Point], refined: float = REFINED_PS, noise: float = NOISE_PS) -> Point:
+    """The point of least delay, once its nearest neighbours on both sides were measured and are at most
+    refined apart. Points within noise of the least delay are one least delay, and the lowest of them
+    that is so bracketed serves, with its own delay; the least one itself must still have measured
+    neighbours on both sides, or the curve may go on down past it."""
     measured = [point for point in points if point.delay is not None]
     if not measured:
         raise CircuitFailure("Q never took the new value")
-    best = min(measured, key=lambda point: point.delay)
+    band = sorted((point for point in measured if point.delay <= min(p.delay for p in measured) + noise),
+                  key=lambda point: (point.delay, point.setup))
+    failures = []
+    for best in band:
+        try:
+            return _bracketed(best, points, refined)
+        except _Unbracketed as error:
+            failures.append(error)
+    raise failures[0]
+
+
+class _Unbracketed(CircuitFailure):
+    pass
+
+
+def _bracketed(best: Point, points: list[Point], refined: float) -> Point:
     below = [point for point in points if point.setup < best.setup]
     above = [point for point in points if point.setup > best.setup]
     if not below or not above:
@@ -90,8 +111,8 @@ def least(points: list[Point], refined: float = REFINED_PS) -> Point:
     if left.delay is None or right.delay is None:
         raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies next to a missed capture")
     if right.setup - left.setup > refined:
-        raise CircuitFailure(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies between points "
-                          f"{right.setup - left.setup:g} ps apart, over {refined:g} ps")
+        raise _Unbracketed(f"the least delay ({best.delay:g} ps at {best.setup:g} ps set-up) lies between points "
+                           f"{right.setup - left.setup:g} ps apart, over {refined:g} ps")
     return best
 
 
@@ -99,6 +120,11 @@ def overhead(points: dict[str, list[Point]], refined: float = REFINED_PS) -> dic
     """Least D-to-Q delay, set-up and clock to Q of each D edge, and the worse edge's delay as overhead_ps."""
     figures = {}
     for edge in EDGES:
+        # Q of an edge-triggered cell never crosses before the clock's 50 % point; one that does is transparent
+        early = [point for point in points[edge] if point.delay is not None and point.delay <= point.setup]
+        if early:
+            raise CircuitFailure(f"Q crossed {early[0].setup - early[0].delay:g} ps before the clock edge on the {edge} "
+                                 f"edge (set-up {early[0].setup:g} ps), so the cell is transparent")
         best = least(points[edge], refined)
         figures[f"dq_{edge}_ps"] = best.delay
         figures[f"setup_{edge}_ps"] = best.setup

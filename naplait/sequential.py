@@ -33,6 +33,10 @@ PHASE = 0.7e-9
 SETTLE = 0.6e-9
 MARGIN = 0.1e-9
 
+# A dynamic node that a late D left part-way (the TSPC's y) can hold Q right past the usual settling time
+# and let it fall back over the next nanosecond, so a dynamic cell's trial reads Q this much later, s
+DYNAMIC_HOLD_ON = 3e-9
+
 # Where a search starts without a neighbour, s: (lowest, highest)
 START = {"setup": (-0.1e-9, 0.3e-9), "hold": (-0.2e-9, 0.2e-9), "width_high": (0.02e-9, 0.3e-9), "width_low": (0.02e-9, 0.3e-9)}
 KINDS = tuple(START)
@@ -95,7 +99,8 @@ COLUMNS = 7
 
 
 def _transient(stop: float) -> str:
-    return f"tran {LARGEST_STEP / 20:.6g} {stop:.9g} 0 {LARGEST_STEP:.6g}"
+    # a step past stop, so that a measure at stop never falls on the rounded last point
+    return f"tran {LARGEST_STEP / 20:.6g} {stop + LARGEST_STEP:.9g} 0 {LARGEST_STEP:.6g}"
 
 
 # Clock to Q, and the energy of the clock edge that moves Q
@@ -283,7 +288,11 @@ def measure_data(result: spice.Result, corner: spice.Corner, slew: float) -> Dat
 STATES = tuple(itertools.product((0, 1), repeat=3))   # (D, CLK, stored bit)
 
 # A keeper's stack node floats and takes hundreds of ns to settle, so leakage is a DC solution, seeded with
-# each net's level at the end of a transient that stored the bit.
+# each net's level at the end of a transient that stored the bit. In a dynamic flip-flop a storage node
+# that nothing drives floats in the operating point to its leakage balance, which can lose the bit (the
+# state then gives the current of the same inputs once the bit has leaked away) or leave it mid-rail
+# under a static stage that then draws a crowbar current. Both are where the cell settles when the clock
+# stops for longer than its retention.
 
 
 def inner_nets(circuit: Circuit) -> list[str]:
@@ -349,7 +358,7 @@ def read_leakage(result: spice.Result, circuit: Circuit, corner: spice.Corner) -
         watts, output = result.figure(f"leak{at}"), result.figure(f"output{at}")
         if watts is None or output is None:
             raise CharacterisationError(f"{result.deck}: no leakage for state {at}")
-        if abs(output - stored * corner.vdd) > 0.1 * corner.vdd:
+        if abs(output - stored * corner.vdd) > 0.1 * corner.vdd and not circuit.dynamic:
             raise CharacterisationError(f"{result.deck}: state {at} does not hold Q at {stored}")
         levels = {pins.data: data, pins.clock: clock, pins.output: stored}
         found.append((liberty.condition(levels), watts * 1e12))
@@ -369,6 +378,7 @@ class Search:
     data_slew: float           # ns
     low: float                 # starting bracket, s
     high: float
+    hold_on: float = 0.0       # s that Q must stay right after its usual settling time
 
     @property
     def captured(self) -> int:
@@ -383,14 +393,25 @@ class Search:
         fall = first + clock_ramp + PHASE
         early = fall + clock_ramp + MARGIN                 # D may move from here on while CLK is low
         edge = early + 2 * data_ramp + PHASE               # 50 % point of the measured rising clock edge
-        ceiling = {"setup": edge - early - data_ramp / 2, "hold": PHASE / 2,
+        # A hold search sets D up for the captured bit while CLK is still high after the first edge, the
+        # harder history for a dynamic cell: npl_dff_tspc_1's stack node under y is then left low rather
+        # than precharged, and its hold at 100 ps of clock slew is 4 ps later.
+        settle = first + clock_ramp + MARGIN if self.kind == "hold" else early
+        # D's 50 % point can come as early as half a ramp after it may first move
+        reach = edge - settle - data_ramp / 2
+        # A hold search's latest D edge starts once the clock edge has ended, since a clocked-CMOS master is
+        # still half open at 85 % of a 600 ps clock ramp.
+        ceiling = {"setup": reach, "hold": PHASE / 2 + (clock_ramp + data_ramp) / 2,
                    "width_high": PHASE, "width_low": PHASE}[self.kind]
-        floor = 1e-12 if self.kind.startswith("width") else -ceiling
+        # A dynamic master can keep the old bit for a D edge well before a slow clock edge (below -350 ps at
+        # 600 ps slews in npl_dff_c2mos_1), so hold reaches back as far as D's edge still follows the one
+        # that set up the old bit.
+        floor = {"setup": -reach, "hold": -reach + data_ramp}.get(self.kind, 1e-12)
         last = {"setup": clock_ramp, "hold": max(clock_ramp, ceiling + data_ramp), "width_high": clock_ramp + ceiling,
                 "width_low": clock_ramp}[self.kind]
-        stop = edge + last + SETTLE + SETTLE_NS_PER_PF * CONSTRAINT_LOAD * 1e-9
+        stop = edge + last + SETTLE + SETTLE_NS_PER_PF * CONSTRAINT_LOAD * 1e-9 + self.hold_on
         return {"clock_ramp": clock_ramp, "data_ramp": data_ramp, "first": first, "fall": fall, "early": early,
-                "edge": edge, "ceiling": ceiling, "floor": floor, "stop": stop}
+                "settle": settle, "edge": edge, "ceiling": ceiling, "floor": floor, "stop": stop}
 
 
 def _levels(points: list[tuple[str | float, str | float]], vdd: float) -> str:
@@ -413,8 +434,9 @@ def _sources_for(search: Search, vdd: float, t: dict[str, float]) -> tuple[str, 
         return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise, vdd), \
             _levels([(0.0, old), ("$&a0", old), ("$&a1", new)], vdd)
     if search.kind == "hold":
+        settled = [(0.0, old), (t["settle"], old), (t["settle"] + data_ramp, new)]
         return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise, vdd), \
-            _levels(moved + [("$&a0", new), ("$&a1", old)], vdd)
+            _levels(settled + [("$&a0", new), ("$&a1", old)], vdd)
     if search.kind == "width_high":
         return _levels(stored + [(t["fall"], 1), (t["fall"] + clock_ramp, 0)] + rise[:1] + pulse, vdd), _levels(moved, vdd)
     # D moves while CLK is high, so only the low pulse lets it into the master
@@ -609,7 +631,7 @@ def run_chain(circuit: Circuit, corner: spice.Corner, netlist: Path, kind: str, 
     found = {}
     for at, (clock, data) in enumerate(points):
         low, high = bracket(kind, previous, clock, data)
-        search = Search(kind, edge, clock, data, low, high)
+        search = Search(kind, edge, clock, data, low, high, DYNAMIC_HOLD_ON if circuit.dynamic else 0.0)
         result = spice.run(Path(folder) / f"p{at}", search_deck(circuit, corner, netlist, search))
         previous = read_search(result, search)
         found[(clock, data)] = previous

@@ -35,7 +35,13 @@ TARGETS = {
     "npl_xor2_1": ("xor2_delay", "prbs7_loop_period"),
     "npl_mux2_1": ("mux2_delay",),
     "npl_dff_tg_1": ("dff_tg_overhead", "prbs7_loop_period"),
+    "npl_dff_c2mos_1": ("dff_c2mos_overhead",),
+    "npl_dff_tspc_1": ("dff_tspc_overhead", "dff_tspc_glitch"),
 }
+
+
+# figures that only a broken run gives at zero or below: delays, periods, energies
+POSITIVE = ("_ps", "_fj")
 
 
 class ShrinkError(RuntimeError):
@@ -342,10 +348,10 @@ def run(cell: str, seed: dict[str, Size], evaluator, history: History, corners: 
     None; evaluator.inputs(cell) names what the figures rest on, which a resumed run must find unchanged."""
     targets = rows(cell)
     checks = every(targets, corners)
-    # a shrinking round screens every candidate on the cell's own row at the binding corner, and runs the
-    # other rows and corners only for the one about to be accepted
+    # a shrinking round screens every candidate on the cell's own bench at the binding corner, and runs
+    # the other rows and corners only for the one about to be accepted
     binding = BINDING if BINDING in corners else corners[0]
-    screen = [(targets[0], binding)]
+    screen = [(row, binding) for row in targets if row.bench == targets[0].bench]
     rest = [check for check in checks if check not in screen]
     inputs = dict(evaluator.inputs(cell), seed=sizes_to_json(seed), corners=corners)
 
@@ -547,23 +553,27 @@ class Evaluator:
 
     # simulation
     def _runs(self, cell: str, outcome: Outcome, checks: list[tuple[Row, str]], with_energy: bool) -> list:
-        """(outcome, key, figure, run folder, call) of each simulation the checks need."""
+        """(outcome, [(key, figure)], run folder, call) of each simulation the checks need: one run of a
+        bench at a corner serves every row it prints."""
         folder = self.project / outcome.folder
-        calls = []
+        shared: dict[tuple[str, str], list[Row]] = {}
         for row, corner in checks:
-            entry = self.benches.get(row.bench)
+            shared.setdefault((row.bench, corner), []).append(row)
+        calls = []
+        for (name, corner), members in shared.items():
+            entry = self.benches.get(name)
             if entry is None:
-                raise ShrinkError(f"row {row.name} needs bench {row.bench}, which the configuration lacks")
-            netlists = [folder / "build" / "extracted" / f"{name}.spice" for name in entry.cells(cells.CELLS)]
-            where = folder / "sim" / f"{row.name}_{corner}"
-            calls.append((outcome, f"{row.name}@{corner}", row.key, where,
+                raise ShrinkError(f"row {members[0].name} needs bench {name}, which the configuration lacks")
+            netlists = [folder / "build" / "extracted" / f"{other}.spice" for other in entry.cells(cells.CELLS)]
+            where = folder / "sim" / f"{name}_{corner}"
+            calls.append((outcome, [(f"{row.name}@{corner}", row.key) for row in members], where,
                           lambda entry=entry, corner=corner, netlists=netlists, where=where:
                           bench.run(entry, spice.corner(corner), netlists, where)))
         if with_energy:
             netlist = folder / "build" / "extracted" / f"{cell}.spice"
             where = folder / "sim" / "energy"
-            calls.append((outcome, "energy", "energy_per_bit_fj", where,
-                          lambda: energy.energy_per_bit(cell, spice.corner(TYPICAL), netlist, where)))
+            calls.append((outcome, [("energy", "energy_per_bit_fj")], where,
+                          lambda: {"energy_per_bit_fj": energy.energy_per_bit(cell, spice.corner(TYPICAL), netlist, where)}))
         return calls
 
     def evaluate(self, cell: str, numbered: list[tuple[int, Candidate]], checks: list[tuple[Row, str]]) -> list[Outcome]:
@@ -582,26 +592,26 @@ class Evaluator:
             except (bench.CircuitFailure, energy.WrongOutput) as error:
                 return None, str(error)
         results = spice.run_calls([lambda call=job[-1]: guarded(call) for job in jobs], self.workers)
-        for (outcome, key, figure, where, _), (value, failure) in zip(jobs, results):
+        for (outcome, wanted, where, _), (value, failure) in zip(jobs, results):
             if failure:
                 outcome.failure = outcome.failure or failure
-                outcome.figures.setdefault(key, None)
+                for key, _ in wanted:
+                    outcome.figures.setdefault(key, None)
                 continue
-            if key == "energy":
-                value = {figure: value}
-            if figure not in value:
-                raise spice.SimulationError(f"{where / 'deck.sp'}: the run gave no {figure} ({', '.join(value)})")
-            # delays, periods and energies: nothing that ran whole gives zero or less
-            if not value[figure] > 0:
-                raise spice.SimulationError(f"{where / 'deck.sp'}: {figure} is {value[figure]}")
-            if key == "energy":
-                outcome.energy = value[figure]
-                continue
-            outcome.figures[key] = value[figure]
-            corner = key.split("@")[1]
-            for name in ("clock_to_q_ps",):
-                if name in value:
-                    outcome.extras[f"{name}@{corner}"] = value[name]
+            for key, figure in wanted:
+                if figure not in value:
+                    raise spice.SimulationError(f"{where / 'deck.sp'}: the run gave no {figure} ({', '.join(value)})")
+                # delays, periods and energies: nothing that ran whole gives zero or less
+                if figure.endswith(POSITIVE) and not value[figure] > 0:
+                    raise spice.SimulationError(f"{where / 'deck.sp'}: {figure} is {value[figure]}")
+                if key == "energy":
+                    outcome.energy = value[figure]
+                    continue
+                outcome.figures[key] = value[figure]
+                corner = key.split("@")[1]
+                for name in ("clock_to_q_ps",):
+                    if name in value:
+                        outcome.extras[f"{name}@{corner}"] = value[name]
 
     def inputs(self, cell: str) -> dict[str, str]:
         """Digests of what a candidate's figures rest on besides its own sizes: the code, the configuration,

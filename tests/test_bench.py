@@ -12,7 +12,7 @@ SLOW = spice.corner("slow_1p08V_125C")
 
 def test_the_configuration_names_each_bench_and_post_step():
     found = bench.load()
-    assert {"xor2", "mux2", "dff_tg", "prbs7_path"} <= set(found)
+    assert {"xor2", "mux2", "dff_tg", "dff_c2mos", "dff_tspc", "prbs7_path"} <= set(found)
     assert (found["dff_tg"].post, found["prbs7_path"].post, found["xor2"].post) == ("overhead", "period", None)
     assert found["prbs7_path"].cells(["npl_xor2_1", "npl_mux2_1", "npl_dff_tg_1", "npl_nokit"]) == \
         ["npl_xor2_1", "npl_mux2_1", "npl_dff_tg_1"]
@@ -37,9 +37,20 @@ def test_an_unknown_post_step_or_a_missing_deck_is_refused(tmp_path):
     config.write_text('[[bench]]\nname = "x"\ndeck = "x.sp"\n')
     with pytest.raises(bench.BenchError, match="no deck"):
         bench.load(config, tmp_path)["x"].text()
+    config.write_text('[[bench]]\nname = "x"\n')
+    with pytest.raises(bench.BenchError, match="bench x of .* has no deck"):
+        bench.load(config, tmp_path)
     config.write_text("[[bench]\n")
     with pytest.raises(bench.BenchError, match="cannot read"):
         bench.load(config, tmp_path)
+
+
+def test_a_command_bench_is_left_to_its_command(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "r"\ncommand = "python -m naplait.retention"\n'
+                      '[[bench]]\nname = "x"\ndeck = "x.sp"\n')
+    assert list(bench.load(config, tmp_path)) == ["x"]
+    assert "retention" not in bench.load() and "dff_tspc" in bench.load()
 
 
 def fake_run(stdout: str, values: dict | None = None):

@@ -151,9 +151,15 @@ def _stimulus() -> list[tuple[int, int]]:
     return cycles
 
 
-def _simulate(netlist: str, tmp_path: Path) -> list[tuple[str, str, str]]:
-    """Q1 to Q7, PRBS_OUT and SER_OUT after each rising edge."""
+def _chain(netlist: str) -> list[str]:
+    """Outputs of the flip-flops that no slice uses, in the order of their chain from D[0]."""
+    return re.findall(r"^\s*output (npl_dff_\w+_Q)\b", netlist, re.M)
+
+
+def _simulate(netlist: str, tmp_path: Path) -> list[tuple[str, str, str, str]]:
+    """Q1 to Q7, PRBS_OUT, SER_OUT and the chain's outputs after each rising edge."""
     cycles = _stimulus()
+    chain = ", ".join(f"dut.{name}" for name in _chain(netlist)) or "1'b0"
     (tmp_path / "stimulus.txt").write_text("".join(f"{load}{word:08b}\n" for load, word in cycles))
     (tmp_path / "naplait_block.v").write_text(netlist)
     (tmp_path / "ties.v").write_text(TIES)
@@ -173,7 +179,7 @@ module bench;
   // inputs change at the falling edge, half a period from either rising edge
   always @(negedge CLK) begin
     if (edge_count > 0)
-      $display("edge %0d %b %b %b", edge_count, dut.prbs_q, PRBS_OUT, SER_OUT);
+      $display("edge %0d %b %b %b %b", edge_count, dut.prbs_q, PRBS_OUT, SER_OUT, {{{chain}}});
     if (edge_count == {len(cycles)})
       $finish;
     {{LOAD, D}} = stimulus[edge_count];
@@ -192,8 +198,8 @@ endmodule
 
     rows = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("edge ")]
     assert [int(row[0]) for row in rows] == list(range(1, len(cycles) + 1)), "the bench missed rising edges"
-    # prbs_q prints Q7 first
-    return [(row[1][::-1], row[2], row[3]) for row in rows]
+    # prbs_q prints Q7 first, the chain its first flip-flop first
+    return [(row[1][::-1], row[2], row[3], row[4]) for row in rows]
 
 
 def _logic_faults(netlist: str, tmp_path: Path) -> list[str]:
@@ -208,6 +214,15 @@ def _logic_faults(netlist: str, tmp_path: Path) -> list[str]:
     if seen != expected:
         first = next(at for at, (a, b) in enumerate(zip(seen, expected)) if a != b)
         faults.append(f"PRBS_OUT leaves x^7 + x^6 + 1 at bit {first}: {seen[:first + 8]} against {expected[:first + 8]}")
+
+    # the chain: its first flip-flop takes D[0], each other one the one before it
+    stages = len(_chain(netlist))
+    cycles = _stimulus()
+    for edge in range(stages, len(after)):
+        expected = "".join(str(cycles[edge - stage][1] & 1) for stage in range(stages))
+        if after[edge][3] != expected:
+            faults.append(f"the flip-flop chain holds {after[edge][3]} after edge {edge + 1}, not {expected}")
+            break
 
     # SER8 sends D[0] first, then the shifted-in zeros
     starts = [1] + [2 + PRBS_BITS + 10 * k for k in range(len(SER_WORDS) - 1)]
@@ -236,3 +251,13 @@ def test_block_logic_check_catches_a_wrong_tap(tmp_path):
     assert wrong != netlist, "prbs_xor_1/A is not on prbs_q[6] in the netlist"
     faults = _logic_faults(wrong, tmp_path)
     assert any(fault.startswith("PRBS_OUT") for fault in faults), "a tap on Q5 went unnoticed"
+
+
+def test_block_logic_check_catches_a_broken_chain(tmp_path):
+    netlist = (ROOT / "flow" / "naplait_block.v").read_text()
+    chain = _chain(netlist)
+    assert len(chain) >= 2, "the block has no chain of the flip-flops that no slice uses"
+    wrong = re.sub(rf"(\.D\(){chain[0]}\)", r"\1D[1])", netlist, count=1)
+    assert wrong != netlist, f"no flip-flop takes its D from {chain[0]}"
+    faults = _logic_faults(wrong, tmp_path)
+    assert any(fault.startswith("the flip-flop chain") for fault in faults), "a broken chain went unnoticed"

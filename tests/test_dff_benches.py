@@ -116,6 +116,47 @@ def test_the_least_point_must_be_bracketed_within_half_a_picosecond():
         searches.least(coarse)
 
 
+def test_a_tie_at_the_least_delay_takes_the_bracketed_point_in_either_order():
+    # the slow TSPC curve of the schematic run: 291.654 ps at two set-ups, only the second bracketed finely
+    loose = searches.Point(109.445, 291.654)
+    tight = searches.Point(109.765, 291.654)
+    around = [searches.Point(setup, 291.8) for setup in (108.915, 109.645, 109.845, 120.0)]
+    for points in ([loose, tight, *around], [tight, loose, *around[::-1]]):
+        assert searches.least(points).setup == pytest.approx(109.765)
+    alone = [point for point in [loose, tight, *around] if point.setup != 109.845]
+    with pytest.raises(searches.CircuitFailure, match="0.73 ps apart"):
+        searches.least(alone)
+
+
+def test_a_point_within_the_noise_of_the_least_stands_for_it_in_either_order():
+    # the slow C2MOS curve of a schematic run: the coarse point at 220.005 ps lies 0.023 ps under the
+    # bottom that the golden-section search bracketed
+    bottom = [searches.Point(setup, delay) for setup, delay in
+              ((217.505, 381.756), (218.885, 381.59), (219.215, 381.571), (219.335, 381.57), (219.415, 381.57),
+               (219.535, 381.571), (219.735, 381.574), (220.265, 381.593), (221.115, 381.676), (200.005, 422.698),
+               (240.005, 391.751))]
+    coarse = searches.Point(220.005, 381.547)
+    for points in ([coarse, *bottom], [*bottom[::-1], coarse]):
+        best = searches.least(points)
+        assert (best.setup, best.delay) == (pytest.approx(219.335), pytest.approx(381.57))
+    # a point just past the noise is the least delay alone, and it is not bracketed finely
+    deeper = searches.Point(220.005, 381.57 - searches.NOISE_PS - 0.002)
+    with pytest.raises(searches.CircuitFailure, match="0.53 ps apart"):
+        searches.least([deeper, *bottom])
+
+
+def test_a_q_that_moves_before_the_clock_edge_fails_in_either_edge():
+    # a latch open while CLK is low: at 300 ps of set-up, Q follows D 40 ps after it, 260 ps before the edge
+    for transparent in ("rise", "fall"):
+        found = {"rise": sweep(354.3, 88.1), "fall": sweep(348.7, 75.9)}
+        found[transparent] = [*found[transparent], searches.Point(300.0, 40.0)]
+        with pytest.raises(searches.CircuitFailure, match=f"260 ps before the clock edge on the {transparent} edge"):
+            searches.overhead(found)
+    # just after the edge is a capture
+    found = {"rise": [*sweep(354.3, 88.1), searches.Point(401.0, 401.5)], "fall": sweep(348.7, 75.9)}
+    assert searches.overhead(found)["overhead_ps"] == pytest.approx(354.3)
+
+
 def test_a_least_point_at_an_end_or_beside_a_miss_fails():
     with pytest.raises(searches.SearchError, match="end of the search"):
         searches.least([point for point in sweep(354.3, 500) if point.setup <= 400])
@@ -215,11 +256,16 @@ def test_missing_or_garbled_period_output_fails(tmp_path):
 
 STUCK = CASES / "benches" / "stuck_cells.spice"
 
-def test_a_flip_flop_that_never_captures_gives_no_overhead(tmp_path):
-    done = run_bench("dff_tg", TYPICAL, [STUCK], tmp_path / "run")
+# points of the overhead search in each D edge: the coarse sweep from -100 to 400 ps, then the refinement
+POINTS = 26 + 12
+
+
+@pytest.mark.parametrize("name", list(bench.FLOP_BENCHES))
+def test_a_flip_flop_that_never_captures_gives_no_overhead(name, tmp_path):
+    done = run_bench(name, TYPICAL, [STUCK], tmp_path / "run")
     assert done.returncode == 1 and "never took" in done.stderr and done.stdout == ""
     text = (tmp_path / "run" / "run.log").read_text()
-    assert len(re.findall(r"(?m)^point (rise|fall) \S+ missed$", text)) == 2 * (21 + 12)
+    assert len(re.findall(r"(?m)^point (rise|fall) \S+ missed$", text)) == 2 * POINTS
     assert "failed" not in text.lower()
 
 
@@ -240,26 +286,28 @@ def test_a_fast_feedback_passes_at_the_lower_bound(tmp_path, gates):
 
 # The benches on the flip-flop
 
-def test_overhead_of_the_flip_flop_at_the_slow_corner(tmp_path, flip_flop):
-    done = run_bench("dff_tg", SLOW, [flip_flop], tmp_path / "run")
+@pytest.mark.parametrize("name", list(bench.FLOP_BENCHES))
+def test_overhead_of_the_flip_flop_at_the_slow_corner(name, tmp_path):
+    cell = bench.FLOP_BENCHES[name]
+    done = run_bench(name, SLOW, [built(EXTRACTED / f"{cell}.spice")], tmp_path / "run")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["overhead_ps"] == max(found["dq_rise_ps"], found["dq_fall_ps"])
     for edge in searches.EDGES:
         assert found[f"setup_{edge}_ps"] + found[f"cq_{edge}_ps"] == pytest.approx(found[f"dq_{edge}_ps"], abs=0.002)
-        assert 0 < found[f"setup_{edge}_ps"] < 400
+        assert -100 < found[f"setup_{edge}_ps"] < 400
     points = searches.read_points((tmp_path / "run" / "run.log").read_text())
-    assert [len(points[edge]) for edge in searches.EDGES] == [21 + 12, 21 + 12]
+    assert [len(points[edge]) for edge in searches.EDGES] == [POINTS, POINTS]
 
     # clock to Q with D settled 400 ps ahead, which the loop reports, against the slow Liberty's tables
     # (a second simulation) at the bench's 50 ps and 10 fF, each D edge against its own Q edge
     library = liberty.read_library(built(ROOT / "build" / "lib" / "naplait_slow_1p08V_125C.lib"))
     for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
         settled = max((point for point in points[edge] if point.delay is not None), key=lambda point: point.setup)
-        (_, table), = liberty.arc_tables(library, "npl_dff_tg_1", "Q", "CLK", kind)
+        (_, table), = liberty.arc_tables(library, cell, "Q", "CLK", kind)
         assert settled.delay - settled.setup == pytest.approx(table.at(0.05, 0.01) * 1e3, rel=0.01)
     slowest = max(table.at(0.05, 0.01) * 1e3 for kind in ("cell_rise", "cell_fall")
-                  for _, table in liberty.arc_tables(library, "npl_dff_tg_1", "Q", "CLK", kind))
+                  for _, table in liberty.arc_tables(library, cell, "Q", "CLK", kind))
     assert bench.settled_clock_to_q((tmp_path / "run" / "run.log").read_text()) == pytest.approx(slowest, rel=0.01)
 
 
@@ -371,3 +419,21 @@ def test_a_second_run_gives_the_same_energy(tmp_path):
     runs = [energy.energy_per_bit("sg13g2_dfrbpq_1", TYPICAL, energy.kit_cells(), tmp_path / name, cycles=2,
                                   skip=2, ties={"RESET_B": 1}) for name in ("one", "two")]
     assert runs[0] == runs[1] > 0
+
+
+def test_the_flip_flop_decks_are_the_templates_output(tmp_path):
+    written = bench.write_flop_decks(tmp_path)
+    assert [path.name for path in written] == [f"{name}.sp" for name in bench.FLOP_BENCHES]
+    for path in written:
+        assert (ROOT / "benches" / path.name).read_text() == path.read_text(), \
+            f"benches/{path.name} is not what python -m naplait.bench writes"
+    assert "xglitch" in (tmp_path / "dff_tspc.sp").read_text()
+    assert "xglitch" not in (tmp_path / "dff_tg.sp").read_text()
+
+
+def test_a_template_without_its_marks_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "overhead.spt"
+    broken.write_text(bench.OVERHEAD_TEMPLATE.read_text().replace("<<CONTROL>>", ""))
+    monkeypatch.setattr(bench, "OVERHEAD_TEMPLATE", broken)
+    with pytest.raises(bench.BenchError, match="no <<CONTROL>>"):
+        bench.flop_deck("dff_tg")

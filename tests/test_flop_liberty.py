@@ -20,18 +20,18 @@ LOAD_PF = 0.01
 TOLERANCE_PS = 1.0
 
 
-def predicted(library: liberty.Group, edge: str, point: tuple[float, float]) -> tuple[float, float]:
+def predicted(library: liberty.Group, edge: str, point: tuple[float, float], cell: str = CELL) -> tuple[float, float]:
     """(set-up, D to Q) in ps: D at the set-up, Q pushed out as far as the set-up allows."""
     data_slew, clock_slew = point
-    setup = liberty.constraint_tables(library, CELL, "D", "setup_rising")[edge].at(data_slew, clock_slew) * 1e3
-    arcs = dict(liberty.arc_tables(library, CELL, "Q", "CLK", f"cell_{edge}"))
+    setup = liberty.constraint_tables(library, cell, "D", "setup_rising")[edge].at(data_slew, clock_slew) * 1e3
+    arcs = dict(liberty.arc_tables(library, cell, "Q", "CLK", f"cell_{edge}"))
     clock_to_q = arcs["1"].at(clock_slew, LOAD_PF) * 1e3
     return setup, setup + sequential.PUSH_OUT * clock_to_q
 
 
-def d_to_q_deck(netlist: Path, edge: str, point: tuple[float, float], setup_ps: float) -> str:
+def d_to_q_deck(netlist: Path, edge: str, point: tuple[float, float], setup_ps: float, cell: str = CELL) -> str:
     """D moves setup_ps before the measured clock edge, after a first edge stored the other bit."""
-    circuit = cells.circuit(CELL)
+    circuit = cells.circuit(cell)
     vdd = TYPICAL.vdd
     data_slew, clock_slew = point
     plan = sequential.ClockPlan.make(clock_slew, data_slew)
@@ -45,14 +45,14 @@ def d_to_q_deck(netlist: Path, edge: str, point: tuple[float, float], setup_ps: 
              f"cq {node('Q')} 0 {LOAD_PF}p"]
     control = [f"tran 1p {plan.stop(LOAD_PF):.9g} 0 20p",
                f"meas tran dq trig v(d) val={vdd / 2} {edge}=1 targ v(q) val={vdd / 2} {edge}=1"]
-    return spice.compose(f"{CELL} D to Q at the set-up, D {edge}, slews {data_slew:g} and {clock_slew:g} ns",
+    return spice.compose(f"{cell} D to Q at the set-up, D {edge}, slews {data_slew:g} and {clock_slew:g} ns",
                          TYPICAL, lines, control)
 
 
-def mismatches(library: liberty.Group, measured: dict[tuple, float | None]) -> list[str]:
+def mismatches(library: liberty.Group, measured: dict[tuple, float | None], cell: str = CELL) -> list[str]:
     found = []
     for (edge, point), value in measured.items():
-        setup, expected = predicted(library, edge, point)
+        setup, expected = predicted(library, edge, point, cell)
         if value is None:
             found.append(f"{edge} at {point}: Q never followed D at {setup:.1f} ps of set-up")
         elif abs(value - expected) > TOLERANCE_PS:
@@ -65,19 +65,27 @@ def library(built):
     return liberty.read_library(built(ROOT / "build" / "lib" / "naplait_typ_1p20V_25C.lib"))
 
 
-@pytest.fixture(scope="module")
-def measured(library, tmp_path_factory, built):
-    netlist = built(ROOT / "build" / "extracted" / f"{CELL}.spice")
-    folder = tmp_path_factory.mktemp("dq")
+def measure(library, folder: Path, built, cell: str = CELL) -> dict[tuple, float | None]:
+    netlist = built(ROOT / "build" / "extracted" / f"{cell}.spice")
     keys = [(edge, point) for point in POINTS for edge in ("rise", "fall")]
-    decks = [(folder / f"{edge}_{at}", d_to_q_deck(netlist, edge, point, predicted(library, edge, point)[0]))
+    decks = [(folder / f"{edge}_{at}", d_to_q_deck(netlist, edge, point, predicted(library, edge, point, cell)[0], cell))
              for at, (edge, point) in enumerate(keys)]
     results = spice.run_all(decks)
     return {key: (None if result.figure("dq") is None else result.figure("dq") * 1e12) for key, result in zip(keys, results)}
 
 
+@pytest.fixture(scope="module")
+def measured(library, tmp_path_factory, built):
+    return measure(library, tmp_path_factory.mktemp("dq"), built)
+
+
 def test_d_to_q_at_each_edges_setup_agrees_with_the_liberty(library, measured):
     assert mismatches(library, measured) == []
+
+
+@pytest.mark.parametrize("cell", ["npl_dff_c2mos_1", "npl_dff_tspc_1"])
+def test_the_dynamic_flip_flops_d_to_q_agrees_with_their_liberty(cell, library, tmp_path, built):
+    assert mismatches(library, measure(library, tmp_path, built, cell), cell) == []
 
 
 def swapped(library: liberty.Group, kind: str) -> liberty.Group:

@@ -178,3 +178,40 @@ def test_flop_verilog_quotes_each_d_edge(tmp_path):
     assert "$setuphold(posedge CLK, negedge D, 0.040, -0.012);" in text
     assert "$width(posedge CLK, 0.080);" in text and "$width(negedge CLK, 0.090);" in text
     assert "always @(posedge CLK) stored <= D;" in text
+
+
+def test_a_dynamic_cells_search_reads_q_later():
+    plain = Search("hold", "fall", 0.1, 0.01, -1e-10, 0.0)
+    late = Search("hold", "fall", 0.1, 0.01, -1e-10, 0.0, sequential.DYNAMIC_HOLD_ON)
+    assert late.timeline()["stop"] - plain.timeline()["stop"] == pytest.approx(sequential.DYNAMIC_HOLD_ON)
+    assert sequential.DYNAMIC_HOLD_ON >= 2e-9
+
+
+def test_a_state_whose_operating_point_loses_q_fails_a_static_cell_only(tmp_path):
+    from naplait import cells, spice
+    corner = spice.corner("typ_1p20V_25C")
+    result = spice.Result(tmp_path / "deck.sp")
+    for at, (_, _, stored) in enumerate(sequential.STATES):
+        result.values[f"leak{at}"] = 1e-9 * (at + 1)
+        # the fourth state's Q comes out low although the bit was 1
+        result.values[f"output{at}"] = 0.0 if at == 3 else stored * corner.vdd
+    with pytest.raises(sequential.CharacterisationError, match="state 3 does not hold Q at 1"):
+        sequential.read_leakage(result, cells.circuit("npl_dff_tg_1"), corner)
+    found = sequential.read_leakage(result, cells.circuit("npl_dff_c2mos_1"), corner)
+    assert [watts for _, watts in found] == pytest.approx([1000.0 * (at + 1) for at in range(8)])
+    result.values["leak5"] = None
+    with pytest.raises(sequential.CharacterisationError, match="no leakage for state 5"):
+        sequential.read_leakage(result, cells.circuit("npl_dff_c2mos_1"), corner)
+
+
+@pytest.mark.parametrize("slews", [(0.01, 0.01), (0.6, 0.6), (0.01, 0.6)])
+def test_a_hold_at_its_floor_keeps_ds_edges_in_order(slews):
+    # D sets up the captured bit from early on, and a hold at the floor must not start its return before that
+    # edge has ended, which ngspice would take without a word
+    search = Search("hold", "fall", *slews, -1e-10, 0.0)
+    t = search.timeline()
+    returns = t["edge"] - t["data_ramp"] / 2 + t["floor"]
+    assert returns == pytest.approx(t["settle"] + t["data_ramp"])
+    # D is set up for the captured bit while CLK is still high after the first edge
+    assert t["first"] + t["clock_ramp"] < t["settle"] < t["fall"]
+    assert t["floor"] < 0 < t["ceiling"]

@@ -328,11 +328,39 @@ def test_a_figure_of_zero_or_less_is_a_tool_failure(tmp_path):
     evaluator.workers = 1
     outcome = shrink.Outcome(1, "seed", "seed", seed_sizes())
     for value in (-3.0, 0.0):
-        job = (outcome, f"{ROW.name}@{SLOW}", ROW.key, tmp_path / "run", lambda value=value: {ROW.key: value})
+        job = (outcome, [(f"{ROW.name}@{SLOW}", ROW.key)], tmp_path / "run", lambda value=value: {ROW.key: value})
         with pytest.raises(spice.SimulationError, match="deck.sp"):
             evaluator._simulate([job])
     with pytest.raises(spice.SimulationError, match="gave no delay_ps"):
-        evaluator._simulate([(outcome, f"{ROW.name}@{SLOW}", ROW.key, tmp_path / "run", lambda: {"other": 1.0})])
+        evaluator._simulate([(outcome, [(f"{ROW.name}@{SLOW}", ROW.key)], tmp_path / "run", lambda: {"other": 1.0})])
+
+
+def test_a_share_may_be_zero_or_less_where_a_delay_may_not(tmp_path):
+    evaluator = shrink.Evaluator.__new__(shrink.Evaluator)
+    evaluator.workers = 1
+    outcome = shrink.Outcome(1, "seed", "seed", seed_sizes())
+    evaluator._simulate([(outcome, [("dff_tspc_glitch@slow", "q_glitch_pct"), ("dff_tspc_overhead@slow", "overhead_ps")],
+                          tmp_path / "run", lambda: {"q_glitch_pct": -0.004, "overhead_ps": 301.5})])
+    assert outcome.figures == {"dff_tspc_glitch@slow": -0.004, "dff_tspc_overhead@slow": 301.5}
+    with pytest.raises(spice.SimulationError, match="overhead_ps is 0.0"):
+        evaluator._simulate([(outcome, [("dff_tspc_glitch@slow", "q_glitch_pct"), ("dff_tspc_overhead@slow", "overhead_ps")],
+                              tmp_path / "run", lambda: {"q_glitch_pct": 3.1, "overhead_ps": 0.0})])
+
+
+def test_rows_of_one_bench_share_its_run_at_each_corner(tmp_path):
+    from naplait import bench
+    evaluator = shrink.Evaluator.__new__(shrink.Evaluator)
+    evaluator.project = tmp_path
+    deck = tmp_path / "dff_tspc.sp"
+    deck.write_text("npl_dff_tspc_1 overhead and Q glitch\nx1 d clk q vdd vss npl_dff_tspc_1\n")
+    evaluator.benches = {"dff_tspc": bench.Bench("dff_tspc", deck, "overhead")}
+    outcome = shrink.Outcome(1, "seed", "seed", seed_sizes(), folder="candidate")
+    targets = shrink.rows("npl_dff_tspc_1")
+    assert [row.name for row in targets] == ["dff_tspc_overhead", "dff_tspc_glitch"]
+    jobs = evaluator._runs("npl_dff_tspc_1", outcome, shrink.every(targets, CORNERS), with_energy=True)
+    assert [[key for key, _ in wanted] for _, wanted, _, _ in jobs] == [
+        *[[f"dff_tspc_overhead@{corner}", f"dff_tspc_glitch@{corner}"] for corner in CORNERS], ["energy"]]
+    assert len({where for _, _, where, _ in jobs}) == len(jobs)
 
 
 def test_the_width_check_tells_groups_of_one_width_apart(tmp_path):
@@ -391,8 +419,8 @@ def test_a_wrong_output_rejects_the_candidate_and_an_energy_set_up_error_stops_t
     evaluator.workers = 1
     outcome = shrink.Outcome(1, "seed", "seed", seed_sizes())
     wrong = energy.WrongOutput("deck.sp: X is wrong or unsettled at 3 of 127 bits")
-    evaluator._simulate([(outcome, "energy", "energy_per_bit_fj", tmp_path, raising(wrong))])
+    evaluator._simulate([(outcome, [("energy", "energy_per_bit_fj")], tmp_path, raising(wrong))])
     assert outcome.failure.startswith("deck.sp: X is wrong") and outcome.energy is None
     with pytest.raises(energy.EnergyError, match="no subcircuit"):
-        evaluator._simulate([(outcome, "energy", "energy_per_bit_fj", tmp_path,
+        evaluator._simulate([(outcome, [("energy", "energy_per_bit_fj")], tmp_path,
                               raising(energy.EnergyError("netlist.spice defines no subcircuit npl_mux2_1")))])

@@ -1,29 +1,31 @@
-"""Prints the figures of npl_dff_tg_1 and the kit's sg13g2_dfrbpq_1 for the table in doc/cells.rst.
+"""Prints the flip-flop tables of doc/cells.rst: our three flip-flops and the kit's sg13g2_dfrbpq_1.
 
-Ours come from the committed Liberty and the extracted netlist, the kit's from its Liberty and its
-schematic netlist (no wiring). Overhead is the dff_tg bench with its search, energy per bit the
-function of naplait.energy. Run from the project's root after make test's build stages:
+Ours come from the committed Liberty and the extracted netlists, the kit's from its Liberty and its
+schematic netlist (no wiring). Overhead is each cell's own bench with its search (the kit's cell on the
+dff_tg bench), energy per bit the function of naplait.energy, retention the retention bench. Run from
+the project's root after make test's build stages:
 build/venv/bin/python benches/cases/dff_table.py
 """
 
+import dataclasses
 import os
 import re
-import subprocess
 import sys
+import time
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from naplait import energy, liberty, spice  # noqa: E402
+from naplait import bench, energy, liberty, retention, spice  # noqa: E402
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-OURS, THEIRS = "npl_dff_tg_1", "sg13g2_dfrbpq_1"
+THEIRS = "sg13g2_dfrbpq_1"
+BENCHES = {cell: name for name, cell in bench.FLOP_BENCHES.items()}
 CLOCK_SLEW, LOAD = 0.05, 0.01      # ns, pF, for clock to Q
 CONSTRAINT_SLEW = 0.1              # ns, data and clock, for set-up and hold
+SITE_UM2 = 0.48 * 3.78
 RUN = ROOT / "build" / "dfftable"
 
 
@@ -34,54 +36,74 @@ def constraint(library, cell, kind, edge):
 def liberty_figures(path, cell):
     library = liberty.read_library(path)
     group = library.one("cell", cell)
+    area = float(group.get("area"))
     delays = {edge: dict(liberty.arc_tables(library, cell, "Q", "CLK", f"cell_{edge}"))["1"].at(CLOCK_SLEW, LOAD) * 1e3
               for edge in ("rise", "fall")}
     pins = {pin: float(group.one("pin", pin).get("capacitance")) * 1e3 for pin in ("CLK", "D")}
     return {
-        "clock to Q, rise / fall (ps)": f"{delays['rise']:.0f} / {delays['fall']:.0f}",
-        "set-up, rise / fall (ps)": " / ".join(f"{constraint(library, cell, 'setup_rising', edge):.0f}" for edge in ("rise", "fall")),
-        "hold, rise / fall (ps)": " / ".join(f"{constraint(library, cell, 'hold_rising', edge):.0f}" for edge in ("rise", "fall")),
-        "CLK / D capacitance (fF)": f"{pins['CLK']:.2f} / {pins['D']:.2f}",
-        "leakage, mean of states (pW)": f"{float(group.get('cell_leakage_power')):.0f}",
+        "Sites, area": f"{round(area / SITE_UM2)}, {area:.2f} um2",
+        "Clock to Q, rise / fall": f"{delays['rise']:.0f} / {delays['fall']:.0f} ps",
+        "Set-up, rise / fall": " / ".join(f"{constraint(library, cell, 'setup_rising', edge):.0f}"
+                                          for edge in ("rise", "fall")) + " ps",
+        "Hold, rise / fall": " / ".join(f"{constraint(library, cell, 'hold_rising', edge):.0f}"
+                                        for edge in ("rise", "fall")) + " ps",
+        "CLK / D capacitance": f"{pins['CLK']:.2f} / {pins['D']:.2f} fF",
+        "Leakage": f"{float(group.get('cell_leakage_power')):.0f} pW",
     }
 
 
-def overhead(corner, netlist, instance):
-    """The dff_tg bench at a corner, with the instance lines rewritten for the cell under test."""
-    folder = RUN / f"overhead_{instance[0]}_{corner.name}"
-    title, *body = (ROOT / "benches" / "dff_tg.sp").read_text().split("\n")
-    body = [instance[1](line) for line in body if line.strip().lower() != ".end"]
-    control = [line for line in body if line.strip()]
-    text = "\n".join([title, *spice.header(corner), f'.include "{netlist}"', *control, ".end", ""])
-    result = spice.run(folder, text)
-    done = subprocess.run([sys.executable, "-m", "naplait.searches", "overhead", str(result.folder / "stdout.log")],
-                          cwd=ROOT, capture_output=True, text=True, check=True)
-    return float(re.search(r"overhead_ps = ([\d.]+)", done.stdout)[1])
+def kit_deck():
+    """The dff_tg bench with its instance lines rewritten for the kit's cell (ours is D CLK Q VDD VSS, the
+    kit's Q CLK D RESET_B VDD VSS)."""
+    entry = bench.load()["dff_tg"]
 
+    def rewrite(line):
+        match = re.match(r"^(x\w+) (\S+) (\S+) (\S+) vdd vss npl_dff_tg_1$", line)
+        return f"{match[1]} {match[4]} {match[3]} {match[2]} vdd vdd vss {THEIRS}" if match else line
 
-def kit_instance(line):
-    # ours is D CLK Q VDD VSS, the kit's Q CLK D RESET_B VDD VSS
-    match = re.match(r"^(x\w+) (\S+) (\S+) (\S+) vdd vss npl_dff_tg_1$", line)
-    return f"{match[1]} {match[4]} {match[3]} {match[2]} vdd vdd vss {THEIRS}" if match else line
+    path = RUN / "dff_kit.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(map(rewrite, entry.text().split("\n"))))
+    return dataclasses.replace(entry, name="dff_kit", deck=path)
 
 
 def main():
-    rows = {}
+    benches = bench.load()
+    ours = list(BENCHES)
+    outcomes = retention.run_cases(retention.cases(), retention.Source(), RUN / "retention")
+    retained = {}
+    for cell in retention.CELLS.values():
+        least = retention.worst([outcome for outcome in outcomes if outcome.case.cell == cell])
+        retained[cell] = f"{least.ns:.0f} ns (mos_{least.case.process}, CLK {least.case.phase})"
+    schematic = KIT / "spice" / "sg13g2_stdcell.spice"
+    print(f"benches/cases/dff_table.py, {time.strftime('%a %b %d %H:%M UTC %Y', time.gmtime())}")
     for name in CORNERS:
         corner = spice.corner(name)
-        ours = liberty_figures(ROOT / "lib" / f"naplait_{name}.lib", OURS)
-        theirs = liberty_figures(KIT / "lib" / f"sg13g2_stdcell_{name}.lib", THEIRS)
-        extracted = ROOT / "build" / "extracted" / f"{OURS}.spice"
-        schematic = KIT / "spice" / "sg13g2_stdcell.spice"
-        ours["overhead (ps)"] = f"{overhead(corner, extracted, ('ours', lambda line: line)):.0f}"
-        theirs["overhead (ps)"] = f"{overhead(corner, schematic, ('kit', kit_instance)):.0f}"
-        ours["energy per bit (fJ)"] = f"{energy.energy_per_bit(OURS, corner, extracted, RUN / f'energy_ours_{name}'):.1f}"
-        theirs["energy per bit (fJ)"] = (f"{energy.energy_per_bit(THEIRS, corner, schematic, RUN / f'energy_kit_{name}', ties={'RESET_B': 1}):.1f}")
-        for figure in ours:
-            rows.setdefault(figure, {})[name] = (ours[figure], theirs[figure])
-    for figure, values in rows.items():
-        cells = "  ".join(f"{name}: {pair[0]} against {pair[1]}" for name, pair in values.items())
-        print(f"{figure}: {cells}")
+        columns = {}
+        for cell in ours:
+            figures = liberty_figures(ROOT / "lib" / f"naplait_{name}.lib", cell)
+            extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+            run = bench.run(benches[BENCHES[cell]], corner, [extracted], RUN / f"overhead_{cell}_{name}")
+            figures["Overhead"] = f"{run['overhead_ps']:.0f} ps"
+            figures["Energy per bit"] = f"{energy.energy_per_bit(cell, corner, extracted, RUN / f'energy_{cell}_{name}'):.1f} fJ"
+            figures["Retention"] = retained.get(cell, "static")
+            columns[cell] = figures
+        figures = liberty_figures(KIT / "lib" / f"sg13g2_stdcell_{name}.lib", THEIRS)
+        run = bench.run(kit_deck(), corner, [schematic], RUN / f"overhead_kit_{name}")
+        figures["Overhead"] = f"{run['overhead_ps']:.0f} ps"
+        figures["Energy per bit"] = (f"{energy.energy_per_bit(THEIRS, corner, schematic, RUN / f'energy_kit_{name}', ties={'RESET_B': 1}):.1f} fJ")
+        figures["Retention"] = "static"
+        columns[THEIRS] = figures
+
+        print(f"\n{name}\n")
+        print(".. list-table::\n   :header-rows: 1\n   :widths: 24 19 19 19 19\n")
+        print("   * - Figure")
+        for cell in columns:
+            print(f"     - {cell}")
+        for figure in columns[ours[0]]:
+            print(f"   * - {figure}")
+            for cell in columns:
+                print(f"     - {columns[cell][figure]}")
 
 
 if __name__ == "__main__":

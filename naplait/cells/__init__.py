@@ -9,6 +9,8 @@ MODULES = {
     "npl_xor2_1": "naplait.cells.xor2",
     "npl_mux2_1": "naplait.cells.mux2",
     "npl_dff_tg_1": "naplait.cells.dff_tg",
+    "npl_dff_c2mos_1": "naplait.cells.c2mos",
+    "npl_dff_tspc_1": "naplait.cells.tspc",
 }
 
 CELLS = list(MODULES)

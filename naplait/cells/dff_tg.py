@@ -3,6 +3,7 @@
 import math
 
 from naplait.circuit import NMOS, PMOS, Circuit, Device
+from naplait.geometry import up
 
 NAME = "npl_dff_tg_1"
 
@@ -53,10 +54,6 @@ def circuit() -> Circuit:
     )
 
 
-def _up(value: int, step: int) -> int:
-    return -(-value // step) * step
-
-
 def _levels(template) -> dict[str, int]:
     """Heights in nm that the plan and its wiring share, all from the rows and the rules."""
     from naplait import template as tp
@@ -77,7 +74,7 @@ def _levels(template) -> dict[str, int]:
     # gate contacts just above the NMOS row; the lower track clears them, and a pin's via landing on the
     # routing track through them
     found["pad"] = nm(template.n_top) + nm(r["Cnt.e"]) + cont // 2
-    pin_track = _up(found["pad"], nm(tp.TRACK_Y))
+    pin_track = up(found["pad"], nm(tp.TRACK_Y))
     found["low"] = min(found["pad"] - cont // 2, pin_track - landing_short // 2) - m1_space - wire // 2
     found["n_contact"] = found["low"] - wire // 2 - m1_space - endcap
 
@@ -150,8 +147,8 @@ def plan(sizes=None):
         # A Via1 landing that stands alone as a Metal1 island must also meet M1.d: a square on the
         # contacts at the row edges, a tall one at the slave inverter's gate.
         grid, area = nm(r.grid), round(r["M1.d"] * 10**6)
-        square = max(landing_long, _up(math.isqrt(area - 1) + 1, grid))
-        tall = _up(-(-area // landing_short), grid)
+        square = max(landing_long, up(math.isqrt(area - 1) + 1, grid))
+        tall = up(-(-area // landing_short), grid)
 
         def contact_middle(row, index, side=0):
             ys = g.contacts(row, index, side)
@@ -176,7 +173,7 @@ def plan(sizes=None):
 
         def pin_bar(net, x, column):
             """From a gate contact along its track to a vertical routing track, and up to the next track."""
-            w.wires.append(Wire(net, [(x, pad), (column, pad), (column, _up(pad, track_y) + track_y)]))
+            w.wires.append(Wire(net, [(x, pad), (column, pad), (column, up(pad, track_y) + track_y)]))
 
         # transmission gate PMOS clear of the jog and contact under them
         y_slave = level["jog_low"] + nm(r["Gat.a"]) + poly_space + pad_half
@@ -209,7 +206,7 @@ def plan(sizes=None):
         x_d = g.right(2) - pad_half
         w.pads.append(Pad(2, x_d, pad))
         low_edge, high_edge = _d_window(g, r)
-        d_track = _up(low_edge, track_x)
+        d_track = up(low_edge, track_x)
         if d_track > high_edge:
             raise PlanError(f"{NAME}: no routing track for D between {low_edge} and {high_edge} nm")
         pin_bar("D", x_d, d_track)
@@ -312,5 +309,5 @@ def plan(sizes=None):
     # Columns lie where gate lengths and gaps put them, whatever the widths, so the floor width shows them.
     floor = {group: Size(w=limits()[1]) for group in circuit().groups()}
     low_edge, high_edge = _d_window(Geometry(circuit(), floor, plan, template), r)
-    plan.shift = um(max(0, _up(low_edge, nm(tp.TRACK_X)) - high_edge))
+    plan.shift = um(max(0, up(low_edge, nm(tp.TRACK_X)) - high_edge))
     return plan

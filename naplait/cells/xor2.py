@@ -1,6 +1,7 @@
 """npl_xor2_1: static XOR2, a NOR2 feeding an AOI21 (X = !(A&B | !(A|B)))."""
 
 from naplait.circuit import NMOS, PMOS, Circuit, Device, finger_count, suffixes
+from naplait.geometry import up
 
 NAME = "npl_xor2_1"
 
@@ -42,10 +43,6 @@ def circuit(sizes=None) -> Circuit:
                    fingers=dict.fromkeys(FINGER_SETS[0], fingers))
 
 
-def _up(value: int, step: int) -> int:
-    return -(-value // step) * step
-
-
 def _levels(template) -> dict[str, int]:
     """Heights in nm that both plans share, from the rows, the rails and the rules."""
     from naplait import template as tp
@@ -58,7 +55,7 @@ def _levels(template) -> dict[str, int]:
     level = {}
 
     # gate contacts on the first routing track that keeps Cnt.e from the NMOS row
-    level["pad"] = _up(nm(template.n_top) + nm(r["Cnt.e"]) + cont // 2, nm(tp.TRACK_Y))
+    level["pad"] = up(nm(template.n_top) + nm(r["Cnt.e"]) + cont // 2, nm(tp.TRACK_Y))
     if level["pad"] + cont // 2 + nm(r["Cnt.e"]) > nm(template.p_bottom):
         raise PlanError(f"{NAME}: no gate contact track between the rows")
 
@@ -154,7 +151,7 @@ def _on_track(plan, sizes, template, row, index):
 
     x = Geometry(circuit(sizes), sizes, plan, template).gap(row, index)
     half = nm(template.rules["M1.a"]) // 2
-    plan.shift = max(0, _up(x - half, nm(tp.TRACK_X)) - x) / 1000
+    plan.shift = max(0, up(x - half, nm(tp.TRACK_X)) - x) / 1000
     return plan
 
 

@@ -1,4 +1,4 @@
-* Stand-ins for the searches' failure paths: a flip-flop whose Q never leaves VSS, and an XOR2 and a
+* Stand-ins for the searches' failure paths: flip-flops whose Q never leaves VSS, and an XOR2 and a
 * MUX2 that only load their inputs
 .subckt npl_dff_tg_1 D CLK Q VDD VSS
 cd D VSS 1f
@@ -15,4 +15,14 @@ ca0 A0 VSS 1f
 ca1 A1 VSS 1f
 cs S VSS 1f
 rx X VSS 1k
+.ends
+.subckt npl_dff_c2mos_1 D CLK Q VDD VSS
+cd D VSS 1f
+cclk CLK VSS 1f
+rq Q VSS 1k
+.ends
+.subckt npl_dff_tspc_1 D CLK Q VDD VSS
+cd D VSS 1f
+cclk CLK VSS 1f
+rq Q VSS 1k
 .ends

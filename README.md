@@ -24,14 +24,20 @@ data arrival time at 50 ps slews into 10 fF, which the specification bounds at 4
 `signoff sim` on the extracted cells, the kit's from `benches/cases/kit_cells.sh` and
 `benches/cases/dff_table.py` on the kit's schematic netlists. Energy per bit is the supply energy per
 667 ps bit time with PRBS7 data, at the typical corner (`doc/shrink.rst`). The sizes are the sizing
-loop's, which keeps 3 % inside each row. All three cells pass drc, abutment, lvs,
+loop's, which keeps 3 % inside each row. All five cells pass drc, abutment, lvs,
 pex, lef, original, logic, liberty, arcs and rebuilt, and their rows at both corners, and the routed
-block of `doc/block.rst`, whose flip-flops are npl_dff_tg_1, passes the routed check. npl_mux2_1 has
+block of `doc/block.rst`, whose slices use npl_dff_tg_1 and which holds one of each dynamic flip-flop,
+passes the routed check. npl_mux2_1 has
 the kit cell's width. npl_xor2_1 is two sites wider than the kit's cell, whose form misses the 180 ps
 row, so its area goal stays open.
 
-The C2MOS and TSPC flip-flops, the clocked SR latch, the drive-2 cells, tap and fill and the
-demonstrator arrays are not built yet; `signoff/pending` lists each of them. `doc/cells.rst` describes
+npl_dff_c2mos_1 and npl_dff_tspc_1 are dynamic: each holds its bit as charge for one clock phase, so
+each has a retention limit, the longest clock phase after which both stored values still come out
+right. The `retention` bench takes the shortest over the kit's mos_tt, mos_ss and mos_ff models at
+125 C and 1.32 V, and `doc/cells.rst` gives it with the lowest clock frequency that follows.
+
+The clocked SR latch, the drive-2 cells, tap and fill and the demonstrator arrays are not built yet;
+`signoff/pending` lists each of them. `doc/cells.rst` describes
 the circuits, `doc/shrink.rst` the sizing loop and its runs, and `doc/design_review.rst` the review of
 the plan.
 

@@ -9,7 +9,7 @@ sign-off check ``routed`` takes the final database and GDS and confirms that
 the block uses every row cell as now drawn and is clean in the kit's DRC and
 in LVS.
 
-Every flip-flop of the block is ``npl_dff_tg_1``. Before that cell existed the
+Every slice's flip-flop is ``npl_dff_tg_1``. Before that cell existed the
 kit's ``sg13g2_dfrbpq_1`` stood in, with RESET_B tied high by a kit tie cell,
 and ``flow/netlist.py`` can still write that form.
 
@@ -38,6 +38,12 @@ Ports
    * - SER_OUT
      - output
      - SER8 stream, Q of slice 1, D[0] first
+   * - npl_dff_c2mos_1_Q
+     - output
+     - D[0] one clock late, through ``npl_dff_c2mos_1``
+   * - npl_dff_tspc_1_Q
+     - output
+     - D[0] two clocks late, through ``npl_dff_tspc_1``
 
 Slices
 ------
@@ -53,8 +59,13 @@ slice k takes D[k-1]. Otherwise it takes the Q of slice k+1, and slice 8 takes
 a 0 from a tie cell, so the word leaves SER_OUT with D[0] first.
 
 The block also holds one instance of each of our row cells that no slice
-uses, each driving an output port of its own. Today both row cells are used
-by the slices, so there is none.
+uses, each driving an output port of its own, and the flip-flops among them
+form a chain from D[0], so that each Q also drives a cell. Today those are
+the two dynamic flip-flops: ``npl_dff_c2mos_1`` takes D[0] and drives
+``npl_dff_tspc_1``'s D and the port ``npl_dff_c2mos_1_Q``, and
+``npl_dff_tspc_1`` drives ``npl_dff_tspc_1_Q``. The Icarus test
+(``tests/test_block.py``) checks the chain one and two clocks behind D[0],
+and fails on a chain whose second D is moved to D[1].
 
 The netlist ``flow/naplait_block.v`` is written by ``flow/netlist.py`` and
 is not edited by hand. ``make block`` stops if the committed netlist differs
@@ -279,8 +290,8 @@ After the sizing loop
 The figures above are those of run 2, with the hand seeds' cells. Run 4
 placed and routed the block again with the sizing loop's cells
 (``doc/shrink.rst``), whose flip-flop has narrower clock inverters and whose
-XOR2 and MUX2 are narrower throughout. ``flow/block_timing.rpt`` holds run 4's
-timing report.
+XOR2 and MUX2 are narrower throughout. Run 4's timing
+report was kept in ``flow/block_timing.rpt`` until run 5 replaced it.
 
 .. list-table:: Worst slack of run 4 under the budgets of Constraints
    :header-rows: 1
@@ -319,6 +330,59 @@ flip-flop's clock to Q grew with its narrower clock inverters (292.1 ps into
 PRBS_OUT's port buffer). The inputs' set-up slack fell to 37.4 ps at SER8's
 last slice.
 
+With the dynamic flip-flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run 5 added the chain of ``npl_dff_c2mos_1`` and ``npl_dff_tspc_1`` at the
+loop's sizings, with their two output ports, and ``flow/block_timing.rpt``
+now holds its timing report. The routed netlist holds one instance of each.
+
+.. list-table:: Worst slack of run 5 under the budgets of Constraints
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Paths
+     - Setup, slow
+     - Hold, slow
+     - Setup, typ
+     - Hold, typ
+   * - inputs to flip-flops
+     - 212.0 ps
+     - 104.9 ps
+     - 332.1 ps
+     - 67.2 ps
+   * - flip-flops to flip-flops
+     - 153.0 ps
+     - 82.0 ps
+     - 350.6 ps
+     - 49.5 ps
+   * - flip-flops to PRBS_OUT
+     - -157.5 ps
+     - 690.1 ps
+     - 104.5 ps
+     - 427.9 ps
+   * - flip-flops to SER_OUT
+     - -116.4 ps
+     - 641.7 ps
+     - 130.4 ps
+     - 398.0 ps
+   * - flip-flops to npl_dff_c2mos_1_Q
+     - -62.0 ps
+     - 539.5 ps
+     - 163.3 ps
+     - 332.8 ps
+   * - flip-flops to npl_dff_tspc_1_Q
+     - -60.1 ps
+     - 566.5 ps
+     - 171.3 ps
+     - 349.5 ps
+
+The worst hold path is now the chain's, from ``npl_dff_c2mos_1`` into the
+TSPC flip-flop's D, with 82.0 ps at the slow corner and 49.5 ps at the
+typical one. The PRBS7 loop meets the period with 153.0 ps to spare. Both
+new outputs miss the output budget at the slow corner, as PRBS_OUT and
+SER_OUT do (``signoff/pending``).
+
 Runs
 ----
 
@@ -347,6 +411,10 @@ Runs
        running beside it)
      - not timed
      - Sun Dec 20 03:49:24 UTC 2026
+   * - 5
+     - ``make block`` (8 cores)
+     - 58 s
+     - Sun Dec 20 09:33:07 UTC 2026
 
 About 15 s of ``make block`` is the tools' own work. Most of the rest is the
 start-up of the flow's make and of each OpenROAD step, so the time hardly

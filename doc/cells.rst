@@ -316,7 +316,7 @@ all on the clock inverters: the first clock inverter went to 0.66 um PMOS and
 0.51 um NMOS and the second clock inverter's NMOS to 0.70 um, which saved 8 %
 of the energy per bit and added 27 ps of overhead at the slow corner.
 
-The cell is 17 sites wide (8.16 um, 30.85 um2, against the area goal of
+The cell is 17 sites wide (8.16 um, 30.84 um2, against the area goal of
 39.19 um2) and keeps the circuit's order from left to right: the CLK
 inverter, the second clock inverter, D's inverter, then the master
 transmission gate, the keeper's clock and data columns, the master inverter,
@@ -385,8 +385,11 @@ Each latch puts its clocked devices next to its output, so a rising CLK cuts
 the master off at once through its PMOS and a moment later, when cb falls,
 through its NMOS. While both CLK and cb are high only pull-downs are on in
 both latches, and a new bit could only pass by pulling m down and then s
-down, which the inversion between them forbids. The hold times in the table
-below show the overlap doing no harm.
+down, which the inversion between them forbids. The cell's hold times are
+negative at both corners (table below), and the fresh review of
+``doc/design_review.rst`` (rows 46 to 51) ran a three-flop shift register of
+each dynamic cell at mos_ff, -40 C and 1.32 V with clock slews of 50, 200
+and 600 ps, which shifted correctly at the hand seeds.
 
 The cell is 12 sites wide (5.76 um, 21.77 um2, against the area goal of
 29.39 um2). Its gate columns are, from the left, D, dn, the master's clocked
@@ -445,8 +448,9 @@ value does not change (row 15 of ``doc/design_review.rst``). The bench
 ``dff_tspc`` measures Q's highest level over four clock edges with D held
 low, at 10 and 600 ps of clock slew (the Liberty table's extremes) and 1 and
 60 fF of load, and prints the worst as ``q_glitch_pct``, which the row
-dff_tspc_glitch bounds at 20 % of VDD at both corners. The sizing loop has
-that row among its targets, so no move can buy energy with a glitch.
+dff_tspc_glitch bounds at 20 % of VDD at both corners. The loop's sizing
+gives 1.7 % at the typical corner and 1.6 % at the slow one. The sizing loop
+has that row among its targets, so no move can buy energy with a glitch.
 ``tests/test_glitch.py`` reads the four peaks a second time from the
 waveforms, checks the slews and loads against the Liberty tables, and
 requires a cell whose second stage is at the width floor against a
@@ -492,15 +496,73 @@ that captures !v, and then takes !v. One ngspice run per case tries the 1 us
 bound first, then 1 ns, then bisects on a log scale to 2 %. A case that holds
 at 1 us is printed as that bound and flagged, never as a measured time.
 
-RETENTION_TABLE
+The runs below are of ``build/venv/bin/python -m naplait.retention`` on the
+committed sizings (Sun Dec 20 2026, 08:56 UTC, 24 cases in 5 s on eight
+cores). Every case not listed held to the 1 us bound.
 
-A hand estimate checks the bench at its worst C2MOS case: the slave's node
-s at mos_ff in the low phase, storing 1 with D at 0. Its capacitance (about
-4.3 fF, from the extracted netlist and an operating point) over the
-leakage of the off stack that discharges it (13.9 nA at 0 V, from a DC run),
-integrated over the swing until Q leaves its band (s near 0.56 V), gives
-240 ns against the bench's 243 ns (``tests/test_retention.py``, within
-25 %, so a factor of 2 fails).
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 12 20 20
+
+   * - Cell
+     - Model
+     - CLK held
+     - Stored
+     - Longest phase held
+     - Lost at
+   * - npl_dff_c2mos_1
+     - mos_ff
+     - high
+     - 0
+     - 266.6 ns
+     - 270.2 ns
+   * - npl_dff_c2mos_1
+     - mos_ff
+     - low
+     - 1
+     - 277.6 ns
+     - 281.3 ns
+   * - npl_dff_tspc_1
+     - mos_ff
+     - high
+     - 1
+     - 105.1 ns
+     - 106.5 ns
+   * - npl_dff_tspc_1
+     - mos_ff
+     - low
+     - 1
+     - 166.2 ns
+     - 168.5 ns
+   * - npl_dff_tspc_1
+     - mos_tt
+     - high
+     - 1
+     - 640.7 ns
+     - 649.4 ns
+   * - npl_dff_tspc_1
+     - mos_ff
+     - high
+     - 0
+     - 827.9 ns
+     - 839.1 ns
+
+The retention rows ask for 5 ns, and both cells keep far more. A clock phase
+may last up to 266 ns in npl_dff_c2mos_1 and 105 ns in npl_dff_tspc_1, so
+with an even duty cycle the clock must run at 1.9 MHz or more for the C2MOS
+flip-flop and at 4.8 MHz or more for the TSPC one. A stopped or gated clock
+loses the bit in both cells after that time, wherever it stops. The worst
+TSPC case is y floating high while CLK is high: once it has leaked below the
+third stage's threshold, qb rises and Q falls.
+
+A hand estimate checks the bench at one C2MOS case: the slave's node s at
+mos_ff in the low phase, storing 1 with D at 0, where the off PMOS above s
+charges it. The node is held at each level from 0 V up in a DC run, which
+gives the net leakage into it and Q, and a 1 MHz AC run at each level gives
+its capacitance (about 4 fF). The integral of C over I from 0 V to the level
+at which Q leaves its band gives 274.5 ns, against the bench's 277.6 ns on
+the committed sizing (``tests/test_retention.py`` requires them within 25 %,
+so a factor of 2 fails).
 
 Against the kit's flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -508,19 +570,151 @@ Against the kit's flip-flop
 The tables below set our three flip-flops against the kit's sg13g2_dfrbpq_1
 at each corner. Ours come from the committed Liberty and the extracted
 cells, the kit's from its own Liberty and its schematic netlist (no wiring),
-and all were printed by ``benches/cases/dff_table.py`` (TABLE_RUN). Clock to Q
-is at 50 ps clock slew into 10 fF, set-up and hold at 100 ps data and clock
-slews, for rising and falling D. Overhead is each cell's own bench (50 ps
-slews, 10 fF, worse D edge), the kit's cell on ``dff_tg``. Energy per bit is
-the supply energy per cycle with the PRBS7 sequence on D at 1.5 GHz and
-10 fF on Q, with CLK and D from sg13g2_inv_1 on the measured supply
-(``naplait.energy``). Leakage is the mean over the Liberty's states, and
-retention the ``retention`` bench's shortest case, which is the same at
-both corners because the bench runs its own.
+and all were printed by ``benches/cases/dff_table.py`` (Sun Dec 20 09:28 UTC
+2026, on the library of this commit). Clock to Q is at 50 ps clock slew into
+10 fF, set-up and hold at 100 ps data and clock slews, for rising and
+falling D. Overhead is each cell's own bench (50 ps slews, 10 fF, worse D
+edge), the kit's cell on ``dff_tg``. Energy per bit is the supply energy per
+cycle with the PRBS7 sequence on D at 1.5 GHz and 10 fF on Q, with CLK and D
+from sg13g2_inv_1 on the measured supply (``naplait.energy``). Leakage is
+the mean over the Liberty's states, and retention the ``retention`` bench's
+shortest case, which is the same at both corners because the bench runs its
+own.
 
-FLOP_TABLES
+At the typical corner (typ_1p20V_25C):
 
-FLOP_SUMMARY
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - npl_dff_tg_1
+     - npl_dff_c2mos_1
+     - npl_dff_tspc_1
+     - sg13g2_dfrbpq_1
+   * - Sites, area
+     - 17, 30.84 um2
+     - 12, 21.77 um2
+     - 10, 18.14 um2
+     - 27, 48.99 um2
+   * - Clock to Q, rise / fall
+     - 187 / 189 ps
+     - 109 / 145 ps
+     - 200 / 151 ps
+     - 198 / 191 ps
+   * - Set-up, rise / fall
+     - 35 / 5 ps
+     - 172 / 103 ps
+     - 8 / 123 ps
+     - 127 / 121 ps
+   * - Hold, rise / fall
+     - -7 / 28 ps
+     - -129 / -52 ps
+     - 57 / -75 ps
+     - -72 / -43 ps
+   * - CLK / D capacitance
+     - 2.14 / 3.64 fF
+     - 3.58 / 2.38 fF
+     - 2.79 / 1.52 fF
+     - 2.77 / 1.42 fF
+   * - Leakage
+     - 469 pW
+     - 1.69 uW
+     - 4.23 nW
+     - 511 pW
+   * - Overhead
+     - 229 ps
+     - 255 ps
+     - 253 ps
+     - 324 ps
+   * - Energy per bit
+     - 49.5 fJ
+     - 24.7 fJ
+     - 17.7 fJ
+     - 45.1 fJ
+   * - Retention
+     - static
+     - 267 ns (mos_ff, CLK high)
+     - 105 ns (mos_ff, CLK high)
+     - static
+
+At the slow corner (slow_1p08V_125C):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - npl_dff_tg_1
+     - npl_dff_c2mos_1
+     - npl_dff_tspc_1
+     - sg13g2_dfrbpq_1
+   * - Sites, area
+     - 17, 30.84 um2
+     - 12, 21.77 um2
+     - 10, 18.14 um2
+     - 27, 48.99 um2
+   * - Clock to Q, rise / fall
+     - 289 / 295 ps
+     - 166 / 223 ps
+     - 320 / 239 ps
+     - 300 / 295 ps
+   * - Set-up, rise / fall
+     - 57 / 9 ps
+     - 237 / 150 ps
+     - 17 / 167 ps
+     - 208 / 187 ps
+   * - Hold, rise / fall
+     - -9 / 43 ps
+     - -169 / -64 ps
+     - 77 / -107 ps
+     - -115 / -58 ps
+   * - CLK / D capacitance
+     - 2.00 / 3.50 fF
+     - 3.42 / 2.32 fF
+     - 2.67 / 1.47 fF
+     - 2.59 / 1.35 fF
+   * - Leakage
+     - 2.56 nW
+     - 2.35 nW
+     - 694 pW
+     - 2.38 nW
+   * - Overhead
+     - 358 ps
+     - 381 ps
+     - 387 ps
+     - 517 ps
+   * - Energy per bit
+     - 39.9 fJ
+     - 20.1 fJ
+     - 14.4 fJ
+     - 36.1 fJ
+   * - Retention
+     - static
+     - 267 ns (mos_ff, CLK high)
+     - 105 ns (mos_ff, CLK high)
+     - static
+
+All three of ours are smaller than the kit's cell (63 %, 44 % and 37 % of
+its area) and have less overhead at both corners. npl_dff_tg_1 spends 10 %
+more energy per bit than the kit's cell, because the loop's run only
+narrowed its clock inverters and left the wide data path that also makes its
+D pin the largest. The two dynamic cells
+spend about half of the kit's energy per bit (C2MOS) and 40 % of it (TSPC),
+since neither has a keeper and the TSPC cell has no clock inverter either.
+The C2MOS cell has the largest CLK pin (3.58 fF at the typical corner),
+because CLK drives its own inverter, the master's clocked PMOS and the
+slave's clocked NMOS. The TSPC cell has a positive hold for a rising D
+(57 ps at the typical corner, 77 ps at the slow one), because its first
+stage's NMOS is not clocked, so a D that rises just after the edge can still
+pull x down before y has fallen. Its least clock to Q (151 and 239 ps) is
+well over that hold, so a chain of TSPC cells shifts, with 94 and 162 ps to
+spare for clock skew. Its Q rises
+slowly under load, since the loop took Q's PMOS to the width floor (see
+``doc/shrink.rst``). The dynamic cells' leakage is their current once the
+clock has stopped (below), which puts the C2MOS cell's mean at the typical
+corner at 1.69 uW. Retention is the shortest case of the ``retention`` bench
+and is the same in both tables.
 
 Characterisation of the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -539,17 +733,27 @@ and for D against Q, where the falling edge opens the master on the new bit
 and the rising edge's energy sits on Q's arc, so that group's rise is zero.
 D's energy is given with CLK high and with CLK low.
 
-The dynamic cells need three things more. A D edge that comes late can
-leave a dynamic node part-way, and Q then takes the right value and falls
-back a nanosecond or two later, so their trials read Q 3 ns after the usual
-settling time. The hold searches set D up for the captured bit while CLK is
-still high after the first edge, which leaves the TSPC's stack node under y
-low rather than precharged and is the harder history (its hold at 100 ps of
-clock slew moved 4 ps later). And the hold searches reach back as far as D's
-edges allow, since a clocked-CMOS master keeps the old bit for a D edge more
-than 350 ps before a slow clock edge. signoff's arcs check found the first of
-these, and ``tests/test_dynamic_flops.py`` the second, as a hold table a few
-picoseconds too optimistic.
+The dynamic cells need more. A D edge that comes late can leave a storage
+node part-way, and Q is then right at first and falls back later, as the
+node leaks, while CLK stays high. In npl_dff_tspc_1 a falling D 57 ps before
+a 100 ps clock edge at the typical corner leaves y at 0.64 V against 0.95 V
+after a settled capture, and Q falls 7.6 ns after the edge (3.2 ns at
+-60 ps, 1.1 ns at -65 ps). A dynamic cell's trials therefore read Q 5 ns
+later than a static cell's, so that a capture at the constraint keeps its bit
+for more than the 5 ns of the retention rows. It can keep it for less than
+the retention bench's figure, which is taken after settled captures. We also
+tried requiring every storage node to end within a tenth of VDD of its
+settled level, which moved the TSPC's hold by up to 60 ps, but signoff's
+arcs check then found the hold and pulse-width tables too large by more than
+its 30 % (the cell works well short of them by Q), so the Liberty judges Q
+alone, as signoff does. The hold searches also set D up for the captured bit
+while CLK is still high after the first edge, which leaves the TSPC's stack
+node under y low rather than precharged and is the harder history, and they
+reach back as far as D's edges allow, since a clocked-CMOS master keeps the
+old bit for a D edge more than 350 ps before a slow clock edge. signoff's
+arcs check and ``tests/test_dynamic_flops.py`` found these as hold tables
+that were too optimistic, and the test now holds a late falling D at the
+table's hold with CLK high for 50 ns.
 
 Leakage is a DC solution per state (D, CLK and the stored bit), seeded with
 each net's level at the end of a transient that stored the bit, because the
@@ -560,8 +764,11 @@ nothing drives float to its leakage balance, so their leakage is the current
 once the clock has stopped for longer than the retention. Where the bit
 cannot survive that, the state gives the current of its inputs with the bit
 gone, and where a storage node settles mid-rail under a static stage, it
-gives that stage's crossover current: npl_dff_tspc_1 with CLK and D both
-high draws LEAK_TSPC at the typical corner once y has leaked down, and
-npl_dff_c2mos_1 with its master holding draws LEAK_C2MOS. A clock that stops
-low, with D low, keeps both cells near their static leakage. Their leakage
-while the bit is still held is not characterised (``signoff/pending``).
+gives that stage's crossover current. At the typical corner
+npl_dff_c2mos_1 draws 6.1 uW with D high and CLK low, where the slave's node
+floats under the output inverter, and 0.69 uW with D low and CLK high, where
+the master's node floats under the slave. npl_dff_tspc_1 draws 16 nW with D
+and CLK high, once y has leaked down. A clock that stops low with D low
+keeps both cells near their static leakage (6.3 nW and 0.27 nW). Their
+leakage while the bit is still held is not characterised
+(``signoff/pending``).

@@ -176,17 +176,45 @@ failure, and both were started again from the seed.
    * - npl_dff_tg_1
      - seed
      - 17
-     - 30.85
+     - 30.84
      - 330.9
      - 214.8
      - 53.95
    * - npl_dff_tg_1
      - loop
      - 17
-     - 30.85
+     - 30.84
      - 357.9
      - 229.4
      - 49.47
+   * - npl_dff_c2mos_1
+     - seed
+     - 12
+     - 21.77
+     - 387.4
+     - 258.0
+     - 26.47
+   * - npl_dff_c2mos_1
+     - loop
+     - 12
+     - 21.77
+     - 381.4
+     - 254.9
+     - 24.74
+   * - npl_dff_tspc_1
+     - seed
+     - 10
+     - 18.14
+     - 371.1
+     - 244.6
+     - 18.51
+   * - npl_dff_tspc_1
+     - loop
+     - 10
+     - 18.14
+     - 386.9
+     - 252.9
+     - 17.67
 
 The PRBS7 loop period, which npl_xor2_1 and npl_dff_tg_1 also hold, went
 from 528.1 to 543.0 ps at the slow corner in npl_xor2_1's run and from 539.1
@@ -206,6 +234,32 @@ in 74 s, kept every width, and ``make library CELLS=npl_xor2_1`` then left
 every committed view as it was. Only the sizing file's header and its PRBS7
 figures changed, the latter because the flip-flop had been resized since the
 first run (564.9 against 543.0 ps at the slow corner).
+
+npl_dff_c2mos_1 and npl_dff_tspc_1 ran side by side later, four workers each,
+from the hand seeds in ``tests/cases/sizing/`` and against the other cells as
+``make library`` had left them, with the loop of commit a007eaf and the
+changes of this work to the overhead search (a noise band at the least delay,
+a coarse sweep from -100 ps). The C2MOS seed came out at 387.4 ps at the slow
+corner, just inside the aim, with the master's PMOS stack at the row's full
+1.24 um. Its run took 15 moves and stopped at its cap of 200 evaluations
+(``--evaluations 200``), still taking moves of about 0.1 fJ each: it
+narrowed the clock inverter (0.35 and 0.30 um), the master's clocked NMOS
+and the slave's clocked pair, and left the master's data devices, the D
+inverter and Q's inverter as seeded. Narrowing the master's clocked NMOS
+made the cell faster (387.8 to 382.4 ps), because it lightens m. A run to
+600 evaluations was not made (``signoff/pending``). The TSPC seed was set
+near the floor after the schematic showed 283 ps at the slow corner with
+stacks about twice an inverter's width, and its run ended by itself after
+114 evaluations and 18 moves, when no move kept the aim. Nine of its moves
+narrowed Q's PMOS, to the 0.30 um floor, and the others the second stage and
+the first stage's clocked PMOS. Q's highest level while 0 repeats stayed at
+1.6 to 1.7 % of VDD against the aim of 19.4 %, so the overhead bound every
+move. Its clock to Q with D settled 400 ps ahead went from 227 to 320 ps at
+the slow corner while the overhead grew by 16 ps, because the set-up at the
+optimum shrank as Q's inverter narrowed. Nothing bounds how Q slows under
+loads over 10 fF in either dynamic flip-flop; neither sits in a slice, so
+``prbs7_loop_period`` does not hold them. npl_dff_c2mos_1's clock to Q went
+from 209 to 223 ps.
 
 No cell lost a site. npl_xor2_1's only area move, the AOI21 in one finger
 (8 sites) with 70 % of the two fingers' extra width, was tried in each of
@@ -253,6 +307,22 @@ Cost
      - 3267 s
      - 16.0
      - 218 s
+   * - npl_dff_c2mos_1
+     - 14
+     - 4
+     - 200
+     - 15
+     - 2778 s
+     - 13.3
+     - 185 s
+   * - npl_dff_tspc_1
+     - 12
+     - 4
+     - 114
+     - 18
+     - 2413 s
+     - 6.3
+     - 134 s
 
 A round proposes one width move for every group that is not at its floor,
 and one area move per finger set, so its evaluations grow with the number of

@@ -56,7 +56,11 @@ class Circuit:
     clocked_on: str | None = None   # a flip-flop's clock pin; its outputs' function is then IQ
     next_state: str | None = None
     fingers: dict[str, int] = field(default_factory=dict)   # groups whose fingers are devices, with their counts
-    dynamic: bool = False           # stores charge on nodes that nothing drives in some clock phase
+    storage: tuple[str, ...] = ()   # nets that hold the bit with nothing driving them in some clock phase
+
+    @property
+    def dynamic(self) -> bool:
+        return bool(self.storage)
 
     @property
     def ports(self) -> list[str]:

@@ -34,8 +34,9 @@ SETTLE = 0.6e-9
 MARGIN = 0.1e-9
 
 # A dynamic node that a late D left part-way (the TSPC's y) can hold Q right past the usual settling time
-# and let it fall back over the next nanosecond, so a dynamic cell's trial reads Q this much later, s
-DYNAMIC_HOLD_ON = 3e-9
+# and let it fall back nanoseconds later, so a dynamic cell's trial reads Q this much later, s: a capture
+# at the constraint then keeps its bit for more than the 5 ns of the retention rows with CLK held.
+DYNAMIC_HOLD_ON = 5e-9
 
 # Where a search starts without a neighbour, s: (lowest, highest)
 START = {"setup": (-0.1e-9, 0.3e-9), "hold": (-0.2e-9, 0.2e-9), "width_high": (0.02e-9, 0.3e-9), "width_low": (0.02e-9, 0.3e-9)}
@@ -116,12 +117,14 @@ class ClockPlan:
     edge: float
 
     @classmethod
-    def make(cls, clock_slew: float, data_slew: float = CAPACITANCE_SLEW) -> "ClockPlan":
+    def make(cls, clock_slew: float, data_slew: float = CAPACITANCE_SLEW, load: float = 0.0) -> "ClockPlan":
+        """load in pF: Q, which the first edge set, gets as long to settle before the measured edge as it
+        gets after it."""
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
         first = LEAD
         fall = first + clock_ramp + PHASE
         data = fall + clock_ramp + MARGIN
-        edge = data + data_ramp + PHASE
+        edge = data + data_ramp + PHASE + SETTLE_NS_PER_PF * load * 1e-9
         return cls(clock_ramp, data_ramp, first, fall, data, edge)
 
     def stop(self, load: float) -> float:
@@ -145,13 +148,14 @@ def clock_deck(circuit: Circuit, corner: spice.Corner, netlist: Path, slew: floa
     plan = ClockPlan.make(slew)
     lines = _sources(circuit, corner, netlist, pins, plan.clock(corner.vdd), plan.data_points(0, 1, corner.vdd), LOADS[0])
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    source = f"v{node(pins.data)}"
+    source, clock = f"v{node(pins.data)}", f"v{node(pins.clock)}"
     for at, load in enumerate(LOADS):
-        control.append(f"alter cload = {load:g}p")
+        loaded = ClockPlan.make(slew, load=load)
+        control += [f"alter cload = {load:g}p", f"alter @{clock}[pwl] = [ {pwl(loaded.clock(corner.vdd))} ]"]
         for edge, (old, new) in (("rise", (0, 1)), ("fall", (1, 0))):
-            control += [f"alter @{source}[pwl] = [ {pwl(plan.data_points(old, new, corner.vdd))} ]",
-                        _transient(plan.stop(load)), f"wrdata load{at}_{edge}.txt {_probes(pins)}", "destroy all"]
-    control.append(f"alter cload = {CONSTRAINT_LOAD:g}p")
+            control += [f"alter @{source}[pwl] = [ {pwl(loaded.data_points(old, new, corner.vdd))} ]",
+                        _transient(loaded.stop(load)), f"wrdata load{at}_{edge}.txt {_probes(pins)}", "destroy all"]
+    control += [f"alter cload = {CONSTRAINT_LOAD:g}p", f"alter @{clock}[pwl] = [ {pwl(plan.clock(corner.vdd))} ]"]
     for level in (0, 1):
         control += [f"alter @{source}[pwl] = [ {pwl(plan.data_points(level, level, corner.vdd))} ]",
                     _transient(plan.stop(CONSTRAINT_LOAD)), f"wrdata still{level}.txt {_probes(pins)}", "destroy all"]
@@ -176,11 +180,11 @@ def _window_energy(time, supply, start, stop, vdd) -> float:
 
 
 def measure_clock(result: spice.Result, corner: spice.Corner, slew: float) -> ClockFigures:
-    plan = ClockPlan.make(slew)
     vdd = corner.vdd
     tolerance = 0.1 * vdd
     figures = ClockFigures()
     for at, load in enumerate(LOADS):
+        plan = ClockPlan.make(slew, load=load)
         stop = plan.stop(load)
         for edge in ("rise", "fall"):
             data = result.table(f"load{at}_{edge}.txt", COLUMNS)
@@ -201,6 +205,7 @@ def measure_clock(result: spice.Result, corner: spice.Corner, slew: float) -> Cl
             if at == 0:
                 figures.clock_charge += [abs(charge(time, clock_source, plan.fall, plan.data)),
                                          abs(charge(time, clock_source, plan.edge, stop))]
+    plan = ClockPlan.make(slew)
     for level in (0, 1):
         data = result.table(f"still{level}.txt", COLUMNS)
         time, output, supply = data[:, 0], data[:, 3], -data[:, 4]

@@ -286,17 +286,28 @@ def test_a_fast_feedback_passes_at_the_lower_bound(tmp_path, gates):
 
 # The benches on the flip-flop
 
+@pytest.fixture(scope="module")
+def slow_runs(tmp_path_factory):
+    """Each flip-flop bench on its extracted cell at the slow corner, all at once: (post step, run folder)."""
+    folder = tmp_path_factory.mktemp("slow")
+    names = list(bench.FLOP_BENCHES)
+    netlists = [built(EXTRACTED / f"{bench.FLOP_BENCHES[name]}.spice") for name in names]
+    done = spice.run_calls([lambda name=name, netlist=netlist: run_bench(name, SLOW, [netlist], folder / name)
+                            for name, netlist in zip(names, netlists)])
+    return {name: (result, folder / name) for name, result in zip(names, done)}
+
+
 @pytest.mark.parametrize("name", list(bench.FLOP_BENCHES))
-def test_overhead_of_the_flip_flop_at_the_slow_corner(name, tmp_path):
+def test_overhead_of_the_flip_flop_at_the_slow_corner(name, slow_runs):
     cell = bench.FLOP_BENCHES[name]
-    done = run_bench(name, SLOW, [built(EXTRACTED / f"{cell}.spice")], tmp_path / "run")
+    done, folder = slow_runs[name]
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["overhead_ps"] == max(found["dq_rise_ps"], found["dq_fall_ps"])
     for edge in searches.EDGES:
         assert found[f"setup_{edge}_ps"] + found[f"cq_{edge}_ps"] == pytest.approx(found[f"dq_{edge}_ps"], abs=0.002)
         assert -100 < found[f"setup_{edge}_ps"] < 400
-    points = searches.read_points((tmp_path / "run" / "run.log").read_text())
+    points = searches.read_points((folder / "run.log").read_text())
     assert [len(points[edge]) for edge in searches.EDGES] == [POINTS, POINTS]
 
     # clock to Q with D settled 400 ps ahead, which the loop reports, against the slow Liberty's tables
@@ -308,7 +319,7 @@ def test_overhead_of_the_flip_flop_at_the_slow_corner(name, tmp_path):
         assert settled.delay - settled.setup == pytest.approx(table.at(0.05, 0.01) * 1e3, rel=0.01)
     slowest = max(table.at(0.05, 0.01) * 1e3 for kind in ("cell_rise", "cell_fall")
                   for _, table in liberty.arc_tables(library, cell, "Q", "CLK", kind))
-    assert bench.settled_clock_to_q((tmp_path / "run" / "run.log").read_text()) == pytest.approx(slowest, rel=0.01)
+    assert bench.settled_clock_to_q((folder / "run.log").read_text()) == pytest.approx(slowest, rel=0.01)
 
 
 def test_period_of_the_feedback_at_the_slow_corner(tmp_path, flip_flop, gates):

@@ -68,8 +68,8 @@ def test_the_bare_storage_node_does_not_come_back(tmp_path):
 
 
 def hold_deck(netlist: Path, corner: spice.Corner, hold_ps: float) -> str:
-    """D falls hold_ps after the 50 % point of a 100 ps clock edge (10 ps D edge) with Q low before it; Q is
-    read 4 ns after the edge."""
+    """D falls hold_ps after the 50 % point of a 100 ps clock edge (10 ps D edge) with Q low before it, and
+    CLK stays high for 50 ns; Q's fall is timed from the edge."""
     return "\n".join([
         "npl_dff_tspc_1 hold of a falling D", *spice.header(corner), f'.include "{netlist}"',
         "xdut d clk q vdd vss npl_dff_tspc_1", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "cload q 0 10f",
@@ -77,25 +77,29 @@ def hold_deck(netlist: Path, corner: spice.Corner, hold_ps: float) -> str:
         "vclk clk 0 pwl(0 0 0.5n 0 {0.5n+cr} {vdd} 1.5n {vdd} {1.5n+cr} 0 {edge-cr/2} 0 {edge+cr/2} {vdd})",
         "vd d 0 pwl(0 0 1.6n 0 {1.6n+dr} {vdd} {edge+hold-dr/2} {vdd} {edge+hold+dr/2} 0)",
         f".options {spice.TRANSIENT_OPTIONS}",
-        ".control", "set num_threads=1", "tran 1p 7n 0 10p", "meas tran late find v(q) at=7n", "quit", ".endc",
-        ".end", ""])
+        ".control", "set num_threads=1", "tran 1p 53n 0 100p", "meas tran rises when v(q)={vdd/2} rise=1 td=3n",
+        "meas tran falls when v(q)={vdd/2} fall=1 td=3.2n", "quit", ".endc", ".end", ""])
 
 
-def test_the_tspc_keeps_a_late_falling_d_out_at_its_table_hold(tmp_path):
+def kept_ns(result: spice.Result) -> float:
+    """How long Q kept the captured 1 after the edge with CLK high, ns; 50 where it never fell."""
+    assert result.figure("rises") is not None, "Q never took the captured 1"
+    falls = result.figure("falls")
+    return 50.0 if falls is None else falls * 1e9 - 3
+
+
+def test_the_tspc_keeps_its_bit_past_the_retention_row_at_its_table_hold(tmp_path):
     from naplait import liberty
     cell = "npl_dff_tspc_1"
     corner = spice.corner("typ_1p20V_25C")
+    row = 5.0    # ns, the least clock phase of the retention rows
     table = liberty.constraint_tables(liberty.read_library(ROOT / "lib" / "naplait_typ_1p20V_25C.lib"), cell, "D",
                                       "hold_rising")["fall"]
     hold_ps = table.at(0.01, 0.1) * 1e3
     netlist = EXTRACTED / f"{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist.relative_to(ROOT)} is missing: run the extraction of make test first")
-    result = spice.run(tmp_path / "table", hold_deck(netlist, corner, hold_ps))
-    assert result.figure("late") > 0.9 * corner.vdd, f"Q falls back within 4 ns of the edge at the table's {hold_ps:.1f} ps"
-    # 15 ps earlier the cell fails. Near there y is left part-way, and Q rises and then falls back within two
-    # nanoseconds, which the searches missed while they read Q 1 ns after the edge (signoff's arcs check
-    # found the table 3 ps too optimistic then). This deck also sets D up 1.4 ns before the edge, and a table
-    # searched with D set up late in CLK's low phase failed it by 4 ps.
-    early = spice.run(tmp_path / "early", hold_deck(netlist, corner, hold_ps - 15))
-    assert early.figure("late") < 0.1 * corner.vdd
+    assert kept_ns(spice.run(tmp_path / "table", hold_deck(netlist, corner, hold_ps))) > row
+    # A falling D a few ps earlier leaves y part-way, and Q, right at first, falls within the row's time as y
+    # leaks (3.2 ns after the edge at -60 ps on the loop's sizing, and 1.1 ns at -65 ps).
+    assert kept_ns(spice.run(tmp_path / "early", hold_deck(netlist, corner, hold_ps - 8))) < row

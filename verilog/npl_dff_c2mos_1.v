@@ -13,11 +13,11 @@ module npl_dff_c2mos_1 (
   assign Q = stored;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.107, 0.137);
-    $setuphold(posedge CLK, posedge D, 0.115, -0.063);
-    $setuphold(posedge CLK, negedge D, 0.075, -0.037);
-    $width(posedge CLK, 0.091);
-    $width(negedge CLK, 0.092);
+    (posedge CLK => (Q +: D)) = (0.109, 0.145);
+    $setuphold(posedge CLK, posedge D, 0.108, -0.061);
+    $setuphold(posedge CLK, negedge D, 0.081, -0.038);
+    $width(posedge CLK, 0.095);
+    $width(negedge CLK, 0.094);
   endspecify
 
 endmodule

@@ -13,11 +13,11 @@ module npl_dff_tspc_1 (
   assign Q = stored;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.139, 0.145);
-    $setuphold(posedge CLK, posedge D, 0.017, 0.026);
-    $setuphold(posedge CLK, negedge D, 0.061, -0.031);
-    $width(posedge CLK, 0.105);
-    $width(negedge CLK, 0.107);
+    (posedge CLK => (Q +: D)) = (0.200, 0.151);
+    $setuphold(posedge CLK, posedge D, 0.004, 0.035);
+    $setuphold(posedge CLK, negedge D, 0.064, -0.028);
+    $width(posedge CLK, 0.107);
+    $width(negedge CLK, 0.102);
   endspecify
 
 endmodule

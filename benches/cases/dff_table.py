@@ -33,6 +33,13 @@ def constraint(library, cell, kind, edge):
     return liberty.constraint_tables(library, cell, "D", kind)[edge].at(CONSTRAINT_SLEW, CONSTRAINT_SLEW) * 1e3
 
 
+def power(picowatts):
+    for scale, unit in ((1e6, "uW"), (1e3, "nW")):
+        if picowatts >= scale:
+            return f"{picowatts / scale:.{2 if picowatts < 10 * scale else 1}f} {unit}"
+    return f"{picowatts:.0f} pW"
+
+
 def liberty_figures(path, cell):
     library = liberty.read_library(path)
     group = library.one("cell", cell)
@@ -48,7 +55,7 @@ def liberty_figures(path, cell):
         "Hold, rise / fall": " / ".join(f"{constraint(library, cell, 'hold_rising', edge):.0f}"
                                         for edge in ("rise", "fall")) + " ps",
         "CLK / D capacitance": f"{pins['CLK']:.2f} / {pins['D']:.2f} fF",
-        "Leakage": f"{float(group.get('cell_leakage_power')):.0f} pW",
+        "Leakage": power(float(group.get("cell_leakage_power"))),
     }
 
 
@@ -70,30 +77,39 @@ def kit_deck():
 def main():
     benches = bench.load()
     ours = list(BENCHES)
-    outcomes = retention.run_cases(retention.cases(), retention.Source(), RUN / "retention")
-    retained = {}
-    for cell in retention.CELLS.values():
-        least = retention.worst([outcome for outcome in outcomes if outcome.case.cell == cell])
-        retained[cell] = f"{least.ns:.0f} ns (mos_{least.case.process}, CLK {least.case.phase})"
     schematic = KIT / "spice" / "sg13g2_stdcell.spice"
-    print(f"benches/cases/dff_table.py, {time.strftime('%a %b %d %H:%M UTC %Y', time.gmtime())}")
+    kit = kit_deck()
+
+    # every simulation on the pool, one thread each
+    calls = {"retention": lambda: retention.run_cases(retention.cases(), retention.Source(), RUN / "retention", 1)}
     for name in CORNERS:
         corner = spice.corner(name)
-        columns = {}
         for cell in ours:
-            figures = liberty_figures(ROOT / "lib" / f"naplait_{name}.lib", cell)
             extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
-            run = bench.run(benches[BENCHES[cell]], corner, [extracted], RUN / f"overhead_{cell}_{name}")
-            figures["Overhead"] = f"{run['overhead_ps']:.0f} ps"
-            figures["Energy per bit"] = f"{energy.energy_per_bit(cell, corner, extracted, RUN / f'energy_{cell}_{name}'):.1f} fJ"
+            calls[cell, name, "overhead"] = lambda entry=benches[BENCHES[cell]], corner=corner, netlist=extracted, \
+                folder=RUN / f"overhead_{cell}_{name}": bench.run(entry, corner, [netlist], folder)["overhead_ps"]
+            calls[cell, name, "energy"] = lambda cell=cell, corner=corner, netlist=extracted, \
+                folder=RUN / f"energy_{cell}_{name}": energy.energy_per_bit(cell, corner, netlist, folder)
+        calls[THEIRS, name, "overhead"] = lambda corner=corner, folder=RUN / f"overhead_kit_{name}": \
+            bench.run(kit, corner, [schematic], folder)["overhead_ps"]
+        calls[THEIRS, name, "energy"] = lambda corner=corner, folder=RUN / f"energy_kit_{name}": \
+            energy.energy_per_bit(THEIRS, corner, schematic, folder, ties={"RESET_B": 1})
+    found = dict(zip(calls, spice.run_calls(list(calls.values()))))
+
+    retained = {}
+    for cell in retention.CELLS.values():
+        least = retention.worst([outcome for outcome in found["retention"] if outcome.case.cell == cell])
+        retained[cell] = f"{least.ns:.0f} ns (mos_{least.case.process}, CLK {least.case.phase})"
+    print(f"benches/cases/dff_table.py, {time.strftime('%a %b %d %H:%M UTC %Y', time.gmtime())}")
+    for name in CORNERS:
+        columns = {}
+        for cell in [*ours, THEIRS]:
+            library = KIT / "lib" / f"sg13g2_stdcell_{name}.lib" if cell == THEIRS else ROOT / "lib" / f"naplait_{name}.lib"
+            figures = liberty_figures(library, cell)
+            figures["Overhead"] = f"{found[cell, name, 'overhead']:.0f} ps"
+            figures["Energy per bit"] = f"{found[cell, name, 'energy']:.1f} fJ"
             figures["Retention"] = retained.get(cell, "static")
             columns[cell] = figures
-        figures = liberty_figures(KIT / "lib" / f"sg13g2_stdcell_{name}.lib", THEIRS)
-        run = bench.run(kit_deck(), corner, [schematic], RUN / f"overhead_kit_{name}")
-        figures["Overhead"] = f"{run['overhead_ps']:.0f} ps"
-        figures["Energy per bit"] = (f"{energy.energy_per_bit(THEIRS, corner, schematic, RUN / f'energy_kit_{name}', ties={'RESET_B': 1}):.1f} fJ")
-        figures["Retention"] = "static"
-        columns[THEIRS] = figures
 
         print(f"\n{name}\n")
         print(".. list-table::\n   :header-rows: 1\n   :widths: 24 19 19 19 19\n")

@@ -17,7 +17,7 @@ def circuit() -> Circuit:
         function={"Q": "IQ"},
         clocked_on="CLK",
         next_state="D",
-        dynamic=True,
+        storage=("m", "s"),
         devices=[
             # local clock inverter, cb = !CLK
             Device("MPc", PMOS, "cb", "CLK", "VDD", "clk_p"),

@@ -18,7 +18,7 @@ def circuit() -> Circuit:
         function={"Q": "IQ"},
         clocked_on="CLK",
         next_state="D",
-        dynamic=True,
+        storage=("x", "y", "qb"),
         devices=[
             # first stage: x = !D while CLK is low
             Device("MP1", PMOS, "a", "D", "VDD", "in_p"),

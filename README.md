@@ -16,10 +16,12 @@ the slow corner, and written out as Liberty and Verilog.
 | --- | --- | --- | --- | --- | --- | --- |
 | npl_xor2_1 | X = A ^ B | 10 | 18.14 um2 | 174 ps | 13.6 fJ | sg13g2_xor2_1, 8 sites, 208 ps |
 | npl_mux2_1 | X = S ? A1 : A0 | 10 | 18.14 um2 | 174 ps | 15.9 fJ | sg13g2_mux2_1, 10 sites, 220 ps |
-| npl_dff_tg_1 | D flip-flop, rising edge | 17 | 30.85 um2 | 358 ps | 49.5 fJ | sg13g2_dfrbpq_1 (with reset), 27 sites, 517 ps |
+| npl_dff_tg_1 | D flip-flop, rising edge | 17 | 30.84 um2 | 358 ps | 49.5 fJ | sg13g2_dfrbpq_1 (with reset), 27 sites, 517 ps |
+| npl_dff_c2mos_1 | D flip-flop, rising edge, dynamic | 12 | 21.77 um2 | 381 ps | 24.7 fJ | as above |
+| npl_dff_tspc_1 | D flip-flop, rising edge, dynamic | 10 | 18.14 um2 | 387 ps | 17.7 fJ | as above |
 
 The delays are the worst data arc at a 50 ps input slew into 10 fF at ss, 1.08 V and 125 C, which the
-specification bounds at 180 ps. The flip-flop's figure is its overhead, the least D-to-Q delay over the
+specification bounds at 180 ps. The flip-flops' figure is their overhead, the least D-to-Q delay over the
 data arrival time at 50 ps slews into 10 fF, which the specification bounds at 400 ps. Ours come from
 `signoff sim` on the extracted cells, the kit's from `benches/cases/kit_cells.sh` and
 `benches/cases/dff_table.py` on the kit's schematic netlists. Energy per bit is the supply energy per

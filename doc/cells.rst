@@ -438,8 +438,8 @@ The true single-phase clock flip-flop of section 6.3.5, 12 transistors:
 Only CLK clocks the cell, with no inverter of its own, so the CLK pin
 carries every clocked gate. D drives the first stage's gates only, and Q
 comes from a static inverter. The third stage's pull-up is drawn as two
-fingers of one group, because the PMOS row needs a sixth device to pair
-with the second stage's x device in a split column.
+fingers of one group, because the NMOS row has six devices and every gate
+column pairs one PMOS with one NMOS.
 
 While the cell holds 0, y is precharged high and qb is high. On each rising
 edge y and qb begin to discharge together, because the third stage's
@@ -469,7 +469,7 @@ y and qb. CLK joins in poly, by a strap over the PMOS row from column 1 to
 column 2 and a jog between the rows from column 2's PMOS half to column 3's
 NMOS half. y's drains meet in one straight Metal1 strip over that jog, and x
 and qb each join their drains along a low Metal1 wire. In this order no two
-nets cross, so the cell needs no Metal2; the order that puts x's drains at
+nets cross, so the cell needs no Metal2. The order that puts x's drains at
 both ends of the rows needed two jumpers and 11 sites. Between the rows the
 two split columns stack the x gate contact, the CLK jog and the y gate
 contact, so eval_n and out_p share that height (their sum at most
@@ -567,21 +567,19 @@ so a factor of 2 fails).
 Against the kit's flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables below set our three flip-flops against the kit's sg13g2_dfrbpq_1
-at each corner. Ours come from the committed Liberty and the extracted
-cells, the kit's from its own Liberty and its schematic netlist (no wiring),
-and all were printed by ``benches/cases/dff_table.py`` (Sun Dec 20 09:28 UTC
-2026, on the library of this commit). Clock to Q is at 50 ps clock slew into
-10 fF, set-up and hold at 100 ps data and clock slews, for rising and
-falling D. Overhead is each cell's own bench (50 ps slews, 10 fF, worse D
-edge), the kit's cell on ``dff_tg``. Energy per bit is the supply energy per
-cycle with the PRBS7 sequence on D at 1.5 GHz and 10 fF on Q, with CLK and D
-from sg13g2_inv_1 on the measured supply (``naplait.energy``). Leakage is
-the mean over the Liberty's states, and retention the ``retention`` bench's
-shortest case, which is the same at both corners because the bench runs its
-own.
-
-At the typical corner (typ_1p20V_25C):
+The table below sets our three flip-flops against the kit's sg13g2_dfrbpq_1
+at both corners (typ is typ_1p20V_25C, slow is slow_1p08V_125C). Ours come
+from the committed Liberty and the extracted cells, the kit's from its own
+Liberty and its schematic netlist (no wiring), and all were printed by
+``benches/cases/dff_table.py`` (Sun Dec 20 10:07 UTC 2026, on the library of
+this commit). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold
+at 100 ps data and clock slews, for rising and falling D. Overhead is each
+cell's own bench (50 ps slews, 10 fF, worse D edge), the kit's cell on
+``dff_tg``. Energy per bit is the supply energy per cycle with the PRBS7
+sequence on D at 1.5 GHz and 10 fF on Q, with CLK and D from sg13g2_inv_1 on
+the measured supply (``naplait.energy``). Leakage is the mean over the
+Liberty's states, and retention the ``retention`` bench's shortest case,
+which runs its own corners.
 
 .. list-table::
    :header-rows: 1
@@ -597,94 +595,72 @@ At the typical corner (typ_1p20V_25C):
      - 12, 21.77 um2
      - 10, 18.14 um2
      - 27, 48.99 um2
-   * - Clock to Q, rise / fall
+   * - Clock to Q, rise / fall, typ
      - 187 / 189 ps
      - 109 / 145 ps
      - 200 / 151 ps
      - 198 / 191 ps
-   * - Set-up, rise / fall
-     - 35 / 5 ps
-     - 172 / 103 ps
-     - 8 / 123 ps
-     - 127 / 121 ps
-   * - Hold, rise / fall
-     - -7 / 28 ps
-     - -129 / -52 ps
-     - 57 / -75 ps
-     - -72 / -43 ps
-   * - CLK / D capacitance
-     - 2.14 / 3.64 fF
-     - 3.58 / 2.38 fF
-     - 2.79 / 1.52 fF
-     - 2.77 / 1.42 fF
-   * - Leakage
-     - 469 pW
-     - 1.69 uW
-     - 4.23 nW
-     - 511 pW
-   * - Overhead
-     - 229 ps
-     - 255 ps
-     - 253 ps
-     - 324 ps
-   * - Energy per bit
-     - 49.5 fJ
-     - 24.7 fJ
-     - 17.7 fJ
-     - 45.1 fJ
-   * - Retention
-     - static
-     - 267 ns (mos_ff, CLK high)
-     - 105 ns (mos_ff, CLK high)
-     - static
-
-At the slow corner (slow_1p08V_125C):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - Figure
-     - npl_dff_tg_1
-     - npl_dff_c2mos_1
-     - npl_dff_tspc_1
-     - sg13g2_dfrbpq_1
-   * - Sites, area
-     - 17, 30.84 um2
-     - 12, 21.77 um2
-     - 10, 18.14 um2
-     - 27, 48.99 um2
-   * - Clock to Q, rise / fall
+   * - Clock to Q, rise / fall, slow
      - 289 / 295 ps
      - 166 / 223 ps
      - 320 / 239 ps
      - 300 / 295 ps
-   * - Set-up, rise / fall
+   * - Set-up, rise / fall, typ
+     - 35 / 5 ps
+     - 172 / 103 ps
+     - 8 / 123 ps
+     - 127 / 121 ps
+   * - Set-up, rise / fall, slow
      - 57 / 9 ps
      - 237 / 150 ps
      - 17 / 167 ps
      - 208 / 187 ps
-   * - Hold, rise / fall
+   * - Hold, rise / fall, typ
+     - -7 / 28 ps
+     - -129 / -52 ps
+     - 57 / -75 ps
+     - -72 / -43 ps
+   * - Hold, rise / fall, slow
      - -9 / 43 ps
      - -169 / -64 ps
      - 77 / -107 ps
      - -115 / -58 ps
-   * - CLK / D capacitance
+   * - CLK / D capacitance, typ
+     - 2.14 / 3.64 fF
+     - 3.58 / 2.38 fF
+     - 2.79 / 1.52 fF
+     - 2.77 / 1.42 fF
+   * - CLK / D capacitance, slow
      - 2.00 / 3.50 fF
      - 3.42 / 2.32 fF
      - 2.67 / 1.47 fF
      - 2.59 / 1.35 fF
-   * - Leakage
+   * - Leakage, typ
+     - 469 pW
+     - 1.69 uW
+     - 4.23 nW
+     - 511 pW
+   * - Leakage, slow
      - 2.56 nW
      - 2.35 nW
      - 694 pW
      - 2.38 nW
-   * - Overhead
+   * - Overhead, typ
+     - 229 ps
+     - 255 ps
+     - 253 ps
+     - 324 ps
+   * - Overhead, slow
      - 358 ps
      - 381 ps
      - 387 ps
      - 517 ps
-   * - Energy per bit
+   * - Energy per bit, typ
+     - 49.5 fJ
+     - 24.7 fJ
+     - 17.7 fJ
+     - 45.1 fJ
+   * - Energy per bit, slow
      - 39.9 fJ
      - 20.1 fJ
      - 14.4 fJ
@@ -713,8 +689,7 @@ spare for clock skew. Its Q rises
 slowly under load, since the loop took Q's PMOS to the width floor (see
 ``doc/shrink.rst``). The dynamic cells' leakage is their current once the
 clock has stopped (below), which puts the C2MOS cell's mean at the typical
-corner at 1.69 uW. Retention is the shortest case of the ``retention`` bench
-and is the same in both tables.
+corner at 1.69 uW.
 
 Characterisation of the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -312,7 +312,7 @@ def hand_estimate(netlist: Path, folder: Path, node: str, held: int, stored: int
 def test_hand_estimate_of_the_c2mos_slave_against_the_bench(tmp_path, built):
     # The slave node s holds 0 (Q = 1) through a low phase and is charged by the off MPs2 under MPs1, which
     # is on because D = 0 puts m at 0. About 4.3 fF and 13.9 nA at 0 V, and Q leaves its band near 0.56 V.
-    # The first extracted layout gave 242.5 ns on the bench and 240.3 ns by hand (the master node m in a
+    # The first extracted layout gave 242.5 ns on the bench and 240.3 ns by the estimate (the master node m in a
     # high phase: 281.3 ns and 249.5 ns), and the loop's sizing 277.6 ns and 274.5 ns.
     netlist = built(EXTRACTED / "npl_dff_c2mos_1.spice")
     bench = retention.run_case(SLAVE, retention.Source(folder=EXTRACTED), tmp_path / "bench")

@@ -1,4 +1,4 @@
-"""Prints the flip-flop tables of doc/cells.rst: our three flip-flops and the kit's sg13g2_dfrbpq_1.
+"""Prints the flip-flop table of doc/cells.rst, our three flip-flops and the kit's sg13g2_dfrbpq_1.
 
 Ours come from the committed Liberty and the extracted netlists, the kit's from its Liberty and its
 schematic netlist (no wiring). Overhead is each cell's own bench with its search (the kit's cell on the
@@ -101,25 +101,28 @@ def main():
         least = retention.worst([outcome for outcome in found["retention"] if outcome.case.cell == cell])
         retained[cell] = f"{least.ns:.0f} ns (mos_{least.case.process}, CLK {least.case.phase})"
     print(f"benches/cases/dff_table.py, {time.strftime('%a %b %d %H:%M UTC %Y', time.gmtime())}")
+    columns = {}
     for name in CORNERS:
-        columns = {}
         for cell in [*ours, THEIRS]:
             library = KIT / "lib" / f"sg13g2_stdcell_{name}.lib" if cell == THEIRS else ROOT / "lib" / f"naplait_{name}.lib"
             figures = liberty_figures(library, cell)
             figures["Overhead"] = f"{found[cell, name, 'overhead']:.0f} ps"
             figures["Energy per bit"] = f"{found[cell, name, 'energy']:.1f} fJ"
             figures["Retention"] = retained.get(cell, "static")
-            columns[cell] = figures
+            columns[cell, name] = figures
 
-        print(f"\n{name}\n")
-        print(".. list-table::\n   :header-rows: 1\n   :widths: 24 19 19 19 19\n")
-        print("   * - Figure")
-        for cell in columns:
-            print(f"     - {cell}")
-        for figure in columns[ours[0]]:
-            print(f"   * - {figure}")
-            for cell in columns:
-                print(f"     - {columns[cell][figure]}")
+    # one table: a row per figure and corner, once where the corner does not bear on it
+    cells = [*ours, THEIRS]
+    print("\n.. list-table::\n   :header-rows: 1\n   :widths: 24 19 19 19 19\n")
+    print("   * - Figure")
+    for cell in cells:
+        print(f"     - {cell}")
+    for figure in columns[ours[0], CORNERS[0]]:
+        shared = figure in ("Sites, area", "Retention")
+        for name in CORNERS[:1] if shared else CORNERS:
+            print(f"   * - {figure}" + ("" if shared else f", {name.split('_')[0]}"))
+            for cell in cells:
+                print(f"     - {columns[cell, name][figure]}")
 
 
 if __name__ == "__main__":

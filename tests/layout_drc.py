@@ -49,3 +49,44 @@ def drc_variants(cell: str, variants: dict, draw, folder, pitch: int) -> dict:
             assert key is not None, f"DRC marker {marker.category} at {marker.box} belongs to no layout"
         results[key].append(marker.category)
     return results
+
+
+def shared_tests(cell: str, draw, misses: dict, most_sites: int, bounds=()) -> dict:
+    """The tests that every cell's layout module holds, bound to its cell, for the module's globals: the seed
+    within the site budget and clean, each 10 % move clean or a listed miss, the moves (and any width
+    bounds) keeping the cell's width, and the moves covering every group. They need the module's drc
+    fixture."""
+    import pytest
+
+    from naplait import cells, template
+    from naplait.circuit import Size
+
+    moves = cells.width_moves(cell)
+
+    def test_seed_fits_the_site_budget_and_passes_drc(drc):
+        canvas = draw(cells.sizing(cell))
+        assert canvas.width <= most_sites * round(template.SITE_W * 1000)
+        assert drc["seed"] == []
+
+    @pytest.mark.parametrize("group, width", [
+        pytest.param(group, width, id=f"{group}-{width}",
+                     marks=[pytest.mark.xfail(strict=True, reason=misses[(group, width)])] if (group, width) in misses else [])
+        for group, width in moves])
+    def test_width_move_draws_and_passes_drc(drc, group, width):
+        result = drc[(group, width)]
+        assert isinstance(result, list), f"does not draw: {result}"
+        assert result == [], f"DRC flags {sorted(set(result))}"
+
+    def test_width_moves_keep_the_cell_width():
+        seed = cells.sizing(cell)
+        width = draw(seed).width
+        variants = [dict(seed, **{group: Size(w=moved)}) for group, moved in moves if (group, moved) not in misses]
+        for sizes in [*variants, *bounds]:
+            assert draw(sizes).width == width
+
+    def test_moves_cover_every_group():
+        assert {group for group, _ in moves} == set(cells.sizing(cell))
+
+    return {test.__name__: test for test in (test_seed_fits_the_site_budget_and_passes_drc,
+                                             test_width_move_draws_and_passes_drc,
+                                             test_width_moves_keep_the_cell_width, test_moves_cover_every_group)}

@@ -1,7 +1,7 @@
 """npl_dff_c2mos_1 draws within its site budget, and its seed, every 10 % width move and both width bounds pass the kit's DRC."""
 
 import pytest
-from layout_drc import drc_variants
+from layout_drc import drc_variants, shared_tests
 
 from naplait import cells, geometry, layout, lef, template
 from naplait.circuit import Size, limits
@@ -40,39 +40,11 @@ def drc(tmp_path_factory) -> dict:
     return drc_variants(NAME, variants, draw, tmp_path_factory.mktemp("c2mos_moves"), PITCH)
 
 
-def test_seed_fits_the_site_budget_and_passes_drc(drc):
-    canvas = draw(cells.sizing(NAME))
-    assert canvas.width <= MOST_SITES * round(template.SITE_W * 1000)
-    assert drc["seed"] == []
-
-
-@pytest.mark.parametrize("group, width", [
-    pytest.param(group, width, id=f"{group}-{width}",
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[(group, width)])] if (group, width) in MISSES else [])
-    for group, width in moves()])
-def test_width_move_draws_and_passes_drc(drc, group, width):
-    result = drc[(group, width)]
-    assert isinstance(result, list), f"does not draw: {result}"
-    assert result == [], f"DRC flags {sorted(set(result))}"
-
-
 @pytest.mark.parametrize("bound", ["floor", "top"])
 def test_every_group_at_a_width_bound_draws_and_passes_drc(drc, bound):
     result = drc[bound]
     assert isinstance(result, list), f"does not draw: {result}"
     assert result == [], f"DRC flags {sorted(set(result))}"
-
-
-def test_width_moves_and_bounds_keep_the_cell_width():
-    seed = cells.sizing(NAME)
-    width = draw(seed).width
-    variants = [dict(seed, **{group: Size(w=moved)}) for group, moved in moves() if (group, moved) not in MISSES]
-    for sizes in variants + list(bounds().values()):
-        assert draw(sizes).width == width
-
-
-def test_moves_cover_every_group():
-    assert {group for group, _ in moves()} == set(cells.sizing(NAME))
 
 
 def test_a_width_past_the_device_region_is_refused():
@@ -112,3 +84,6 @@ def test_metal2_is_declared_as_obstruction():
     circuit = cells.circuit(NAME)
     text = lef.write(draw(cells.sizing(NAME)), circuit)
     assert "LAYER Metal2 ;" in text.split("  OBS", 1)[1]
+
+
+globals().update(shared_tests(NAME, draw, MISSES, MOST_SITES, bounds=list(bounds().values())))

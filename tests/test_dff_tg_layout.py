@@ -1,7 +1,7 @@
 """npl_dff_tg_1 draws within its site budget, and every 10 % width move of its seed passes the kit's DRC."""
 
 import pytest
-from layout_drc import drc_variants
+from layout_drc import drc_variants, shared_tests
 
 from naplait import cells, geometry, layout, template
 from naplait.circuit import Size
@@ -34,37 +34,11 @@ def drc(tmp_path_factory) -> dict:
     return drc_variants(NAME, variants, draw, tmp_path_factory.mktemp("dff_moves"), PITCH)
 
 
-def test_seed_fits_the_site_budget_and_passes_drc(drc):
-    canvas = draw(cells.sizing(NAME))
-    assert canvas.width <= MOST_SITES * round(template.SITE_W * 1000)
-    assert drc["seed"] == []
-
-
-@pytest.mark.parametrize("group, width", [
-    pytest.param(group, width, id=f"{group}-{width}",
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[(group, width)])] if (group, width) in MISSES else [])
-    for group, width in moves()])
-def test_width_move_draws_and_passes_drc(drc, group, width):
-    result = drc[(group, width)]
-    assert isinstance(result, list), f"does not draw: {result}"
-    assert result == [], f"DRC flags {sorted(set(result))}"
-
-
-def test_width_moves_keep_the_cell_width():
-    seed = cells.sizing(NAME)
-    width = draw(seed).width
-    for group, moved in moves():
-        if (group, moved) in MISSES:
-            continue
-        assert draw(dict(seed, **{group: Size(w=moved)})).width == width, group
-
-
-def test_moves_cover_every_group():
-    assert {group for group, _ in moves()} == set(cells.sizing(NAME))
-
-
 def test_metal2_is_declared_as_obstruction():
     from naplait import lef
     circuit = cells.circuit(NAME)
     text = lef.write(draw(cells.sizing(NAME)), circuit)
     assert "LAYER Metal2 ;" in text.split("  OBS", 1)[1]
+
+
+globals().update(shared_tests(NAME, draw, MISSES, MOST_SITES))

@@ -1,7 +1,7 @@
 """npl_dff_tspc_1 draws within its site budget, and its seed, every 10 % width move and the floor pass the kit's DRC."""
 
 import pytest
-from layout_drc import drc_variants
+from layout_drc import drc_variants, shared_tests
 
 from naplait import cells, geometry, layout, lef, template
 from naplait.circuit import Size, limits
@@ -43,35 +43,6 @@ def drc(tmp_path_factory) -> dict:
     variants = {"seed": seed, "floor": floor()}
     variants.update({(group, width): dict(seed, **{group: Size(w=width)}) for group, width in moves()})
     return drc_variants(NAME, variants, draw, tmp_path_factory.mktemp("tspc_moves"), PITCH)
-
-
-def test_seed_fits_the_site_budget_and_passes_drc(drc):
-    canvas = draw(cells.sizing(NAME))
-    assert canvas.width <= MOST_SITES * round(template.SITE_W * 1000)
-    assert drc["seed"] == []
-
-
-@pytest.mark.parametrize("group, width", [
-    pytest.param(group, width, id=f"{group}-{width}",
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[(group, width)])] if (group, width) in MISSES else [])
-    for group, width in moves()])
-def test_width_move_draws_and_passes_drc(drc, group, width):
-    result = drc[(group, width)]
-    assert isinstance(result, list), f"does not draw: {result}"
-    assert result == [], f"DRC flags {sorted(set(result))}"
-
-
-def test_width_moves_keep_the_cell_width():
-    seed = cells.sizing(NAME)
-    width = draw(seed).width
-    for group, moved in moves():
-        if (group, moved) in MISSES:
-            continue
-        assert draw(dict(seed, **{group: Size(w=moved)})).width == width, group
-
-
-def test_moves_cover_every_group():
-    assert {group for group, _ in moves()} == set(cells.sizing(NAME))
 
 
 def test_every_group_at_the_floor_draws_and_passes_drc(drc):
@@ -118,3 +89,6 @@ def test_mp5a_clears_y_contact_to_1_11_over_mn5_at_its_maximum():
     draw(seed_with(eval_n=0.30, out_clk_n=0.96, out_p=1.11))
     with pytest.raises(layout.PlanError, match="MP5a reaches down to y's gate contact"):
         draw(seed_with(eval_n=0.30, out_clk_n=0.96, out_p=1.115))
+
+
+globals().update(shared_tests(NAME, draw, MISSES, MOST_SITES))

@@ -56,11 +56,7 @@ class Circuit:
     clocked_on: str | None = None   # a flip-flop's clock pin; its outputs' function is then IQ
     next_state: str | None = None
     fingers: dict[str, int] = field(default_factory=dict)   # groups whose fingers are devices, with their counts
-    storage: tuple[str, ...] = ()   # nets that hold the bit with nothing driving them in some clock phase
-
-    @property
-    def dynamic(self) -> bool:
-        return bool(self.storage)
+    dynamic: bool = False           # holds its bit on nodes that nothing drives in some clock phase
 
     @property
     def ports(self) -> list[str]:

@@ -104,7 +104,7 @@ def test_the_search_closes_within_two_percent_anywhere(threshold):
 
 
 def test_a_case_just_past_the_bound_prints_the_bound_and_says_so():
-    for text in (log(bisection(1000.0)), (CASES / "held_at_bound.log").read_text()):
+    for text in (log(bisection(1000.0)), (CASES / "held_at_bound.txt").read_text()):
         found = outcome(text)
         assert (found.ns, found.at_bound, found.failed) == (1000, True, False)
         assert "upper bound" in found.line() and "not a measured retention" in found.line()
@@ -124,7 +124,7 @@ def test_a_case_just_inside_the_bound_gives_a_figure():
 
 def test_a_written_log_of_a_run():
     # the schematic run of the TSPC flip-flop holding 1 through a high phase at mos_ff
-    found = outcome((CASES / "bisection.log").read_text(), Case("npl_dff_tspc_1", "ff", "high", 1))
+    found = outcome((CASES / "bisection.txt").read_text(), Case("npl_dff_tspc_1", "ff", "high", 1))
     assert (found.ns, found.lost_ns, found.verdict) == (65.5249, 66.4149, "lost")
     assert found.line() == "npl_dff_tspc_1 mos_ff high stored 1: 65.525 ns (Q lost the bit at 66.415 ns)"
 
@@ -144,7 +144,7 @@ def test_the_worst_case_is_picked_in_either_order():
 
 
 def test_a_loss_at_the_shortest_phase_fails_plainly(tmp_path):
-    found = outcome((CASES / "lost_at_shortest.log").read_text())
+    found = outcome((CASES / "lost_at_shortest.txt").read_text())
     assert (found.ns, found.failed, found.verdict) == (1, True, "lost")
     assert found.line().endswith("lost the bit even at 1 ns, the shortest phase tried (circuit failure)")
     lines, whole = retention.report([Outcome(MASTER, 266.552, lost_ns=270.172, verdict="lost"), found])
@@ -185,7 +185,7 @@ def test_a_search_that_is_unfinished_or_inconsistent_fails():
 
 
 def test_missing_or_garbled_output_fails(tmp_path, monkeypatch):
-    good = (CASES / "bisection.log").read_text()
+    good = (CASES / "bisection.txt").read_text()
     for text, message in ((good.replace("search 1 1000 1.02\n", ""), "0 times"),
                           (good.replace("search 1 1000 1.02\n", "search 1 1000 1.02\n" * 2), "2 times"),
                           (good.replace("search 1 1000 1.02", "search 1000 1 1.02"), "no search"),

@@ -17,7 +17,7 @@ def circuit() -> Circuit:
         function={"Q": "IQ"},
         clocked_on="CLK",
         next_state="D",
-        storage=("m", "s"),
+        dynamic=True,
         devices=[
             # local clock inverter, cb = !CLK
             Device("MPc", PMOS, "cb", "CLK", "VDD", "clk_p"),

@@ -18,7 +18,7 @@ def circuit() -> Circuit:
         function={"Q": "IQ"},
         clocked_on="CLK",
         next_state="D",
-        storage=("x", "y", "qb"),
+        dynamic=True,
         devices=[
             # first stage: x = !D while CLK is low
             Device("MP1", PMOS, "a", "D", "VDD", "in_p"),

@@ -571,7 +571,7 @@ The table below sets our three flip-flops against the kit's sg13g2_dfrbpq_1
 at both corners (typ is typ_1p20V_25C, slow is slow_1p08V_125C). Ours come
 from the committed Liberty and the extracted cells, the kit's from its own
 Liberty and its schematic netlist (no wiring), and all were printed by
-``benches/cases/dff_table.py`` (Sun Dec 20 10:07 UTC 2026, on the library of
+``benches/cases/dff_table.py`` (Sun Dec 20 15:17 UTC 2026, on the library of
 this commit). Clock to Q is at 50 ps clock slew into 10 fF, set-up and hold
 at 100 ps data and clock slews, for rising and falling D. Overhead is each
 cell's own bench (50 ps slews, 10 fF, worse D edge), the kit's cell on
@@ -602,7 +602,7 @@ which runs its own corners.
      - 198 / 191 ps
    * - Clock to Q, rise / fall, slow
      - 289 / 295 ps
-     - 166 / 223 ps
+     - 166 / 222 ps
      - 320 / 239 ps
      - 300 / 295 ps
    * - Set-up, rise / fall, typ
@@ -626,14 +626,14 @@ which runs its own corners.
      - 77 / -107 ps
      - -115 / -58 ps
    * - CLK / D capacitance, typ
-     - 2.14 / 3.64 fF
+     - 2.37 / 3.64 fF
      - 3.58 / 2.38 fF
      - 2.79 / 1.52 fF
      - 2.77 / 1.42 fF
    * - CLK / D capacitance, slow
-     - 2.00 / 3.50 fF
-     - 3.42 / 2.32 fF
-     - 2.67 / 1.47 fF
+     - 2.29 / 3.50 fF
+     - 3.49 / 2.32 fF
+     - 2.72 / 1.47 fF
      - 2.59 / 1.35 fF
    * - Leakage, typ
      - 469 pW

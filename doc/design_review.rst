@@ -671,3 +671,11 @@ are written together with those parts.
        it is read at.
      - The characterisation runs of ``make test``.
      - Fixed.
+   * - 52
+     - npl_dff_tg_1's Liberty CLK capacitance was 10 to 13 % below its
+       settled charge per edge, because D moved before the falling edge had
+       settled.
+     - minor
+     - D now waits until that edge has settled.
+     - ``tests/test_clock_capacitance.py``.
+     - Fixed.

@@ -123,7 +123,8 @@ class ClockPlan:
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
         first = LEAD
         fall = first + clock_ramp + PHASE
-        data = fall + clock_ramp + MARGIN
+        # D waits until the falling edge has settled: its charge on CLK is read up to here
+        data = fall + clock_ramp + SETTLE
         edge = data + data_ramp + PHASE + SETTLE_NS_PER_PF * load * 1e-9
         return cls(clock_ramp, data_ramp, first, fall, data, edge)
 

@@ -389,7 +389,11 @@ down, which the inversion between them forbids. The cell's hold times are
 negative at both corners (table below), and the fresh review of
 ``doc/design_review.rst`` (rows 46 to 51) ran a three-flop shift register of
 each dynamic cell at mos_ff, -40 C and 1.32 V with clock slews of 50, 200
-and 600 ps, which shifted correctly at the hand seeds.
+and 600 ps, which shifted correctly at the hand seeds. At mos_ff, 1.32 V
+and 125 C, two dynamic flip-flops in series on one clock fail to shift with
+600 ps clock edges, because the first cell's Q moves before the second
+cell's hold has passed, so on a fast die such chains need sharp clock edges.
+No Liberty covers a fast die.
 
 The cell is 12 sites wide (5.76 um, 21.77 um2, against the area goal of
 29.39 um2). Its gate columns are, from the left, D, dn, the master's clocked
@@ -550,10 +554,12 @@ cores). Every case not listed held to the 1 us bound.
 The retention rows ask for 5 ns, and both cells keep far more. A clock phase
 may last up to 266 ns in npl_dff_c2mos_1 and 105 ns in npl_dff_tspc_1, so
 with an even duty cycle the clock must run at 1.9 MHz or more for the C2MOS
-flip-flop and at 4.8 MHz or more for the TSPC one. A stopped or gated clock
-loses the bit in both cells after that time, wherever it stops. The worst
-TSPC case is y floating high while CLK is high: once it has leaked below the
-third stage's threshold, qb rises and Q falls.
+flip-flop and at 4.8 MHz or more for the TSPC one. These figures are without
+mismatch, which shortens them on a given die, so the rates carry no margin.
+A stopped or gated clock loses the bit in both cells after that time,
+wherever it stops. The worst TSPC case is y floating high while CLK is
+high: once it has leaked below the third stage's threshold, qb rises and Q
+falls.
 
 A hand estimate checks the bench at one C2MOS case: the slave's node s at
 mos_ff in the low phase, storing 1 with D at 0, where the off PMOS above s
@@ -684,9 +690,9 @@ slave's clocked NMOS. The TSPC cell has a positive hold for a rising D
 (57 ps at the typical corner, 77 ps at the slow one), because its first
 stage's NMOS is not clocked, so a D that rises just after the edge can still
 pull x down before y has fallen. Its least clock to Q (151 and 239 ps) is
-well over that hold, so a chain of TSPC cells shifts, with 94 and 162 ps to
-spare for clock skew. Its Q rises
-slowly under load, since the loop took Q's PMOS to the width floor (see
+well over that hold, so at both library corners a chain of TSPC cells
+shifts, with 94 and 162 ps to spare for clock skew. Its Q rises slowly under
+load, since the loop took Q's PMOS to the width floor (see
 ``doc/shrink.rst``). The dynamic cells' leakage is their current once the
 clock has stopped (below), which puts the C2MOS cell's mean at the typical
 corner at 1.69 uW.

@@ -10,7 +10,8 @@ A cell is described once, as its circuit (devices, ports, logic function) and it
 of the gate columns in the PMOS and NMOS rows, shared or broken diffusion, and the wiring). The sizes
 come from `sizing/CELL.toml`. From that description the generator writes the GDS and the LEF, and, from
 the circuit alone, the schematic. Each cell is then extracted, simulated in ngspice at the typical and
-the slow corner, and written out as Liberty and Verilog.
+the slow corner, and written out as Liberty and Verilog. Timing is characterised at these two
+corners only.
 
 | Cell | Function | Sites | Area | Delay or overhead at the slow corner | Energy per bit | Kit cell on the same bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +37,8 @@ row, so its area goal stays open.
 npl_dff_c2mos_1 and npl_dff_tspc_1 are dynamic: each holds its bit as charge for one clock phase, so
 each has a retention limit, the longest clock phase after which both stored values still come out
 right. The `retention` bench takes the shortest over the kit's mos_tt, mos_ss and mos_ff models at
-125 C and 1.32 V, and `doc/cells.rst` gives it with the lowest clock frequency that follows.
+125 C and 1.32 V, and `doc/cells.rst` gives it with the lowest clock frequency that follows,
+without mismatch.
 
 The clocked SR latch, the drive-2 cells, tap and fill and the demonstrator arrays are not built yet;
 `signoff/pending` lists each of them. `doc/cells.rst` describes

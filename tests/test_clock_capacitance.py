@@ -8,7 +8,7 @@ from naplait import cells, liberty, sequential, spice
 from naplait.characterise import _fixture, node
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOPS = ("npl_dff_tg_1", "npl_dff_c2mos_1", "npl_dff_tspc_1")
+FLOPS = [name for name in cells.CELLS if cells.circuit(name).clocked_on]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SLEW_NS = 0.05
 LOAD_PF = 0.001
@@ -66,14 +66,6 @@ def mismatches(listed: float, measured: dict[tuple[str, int], float | None]) -> 
     return found
 
 
-def listed_capacitance(library: liberty.Group, cell: str, pin: str) -> float:
-    """fF"""
-    text = library.one("cell", cell).one("pin", pin).get("capacitance")
-    if text is None:
-        raise liberty.LibertyError(f"{cell} {pin}: no capacitance")
-    return float(text) * 1e3
-
-
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory, built) -> dict:
     """(cell, corner) to {(edge, D level): fF}, every deck in one parallel batch."""
@@ -92,9 +84,10 @@ def measured(tmp_path_factory, built) -> dict:
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", FLOPS)
 def test_clock_capacitance(measured, cell, corner):
-    library = liberty.read_library(ROOT / "lib" / f"naplait_{corner}.lib")
+    library = liberty.load_library(ROOT / "lib" / f"naplait_{corner}.lib")
+    listed = next(entry for entry in library.cells if entry.name == cell)
     clock = sequential.Pins.of(cells.circuit(cell)).clock
-    assert not mismatches(listed_capacitance(library, cell, clock), measured[cell, corner])
+    assert not mismatches(listed.inputs[clock] * 1e3, measured[cell, corner])
 
 
 # The comparison itself
@@ -148,9 +141,3 @@ def test_unsettled_edge_has_no_figure():
     assert edge_capacitance(Printed({"rise_q": None, "rise_tail": 0.0}), "rise", vdd) is None
     with pytest.raises(spice.SimulationError):
         edge_capacitance(Printed({"rise_q": -2.4e-15}), "rise", vdd)
-
-
-def test_pin_without_capacitance_fails():
-    library = liberty.parse_library('library (x) { cell (c) { pin (CLK) { direction : input; } } }')
-    with pytest.raises(liberty.LibertyError):
-        listed_capacitance(library, "c", "CLK")

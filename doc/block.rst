@@ -334,10 +334,13 @@ With the dynamic flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run 5 added the chain of ``npl_dff_c2mos_1`` and ``npl_dff_tspc_1`` at the
-loop's sizings, with their two output ports, and ``flow/block_timing.rpt``
-now holds its timing report. The routed netlist holds one instance of each.
+loop's sizings, with their two output ports. The routed netlist holds one
+instance of each. Run 6 placed and routed the same block again once the
+Liberty gave npl_dff_tg_1's CLK pin its settled charge, a tenth more than
+before (row 52 of ``doc/design_review.rst``), and ``flow/block_timing.rpt``
+now holds its timing report.
 
-.. list-table:: Worst slack of run 5 under the budgets of Constraints
+.. list-table:: Worst slack of run 6 under the budgets of Constraints
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -347,39 +350,39 @@ now holds its timing report. The routed netlist holds one instance of each.
      - Setup, typ
      - Hold, typ
    * - inputs to flip-flops
-     - 212.0 ps
-     - 104.9 ps
-     - 332.1 ps
-     - 67.2 ps
+     - 217.0 ps
+     - 102.9 ps
+     - 334.0 ps
+     - 65.8 ps
    * - flip-flops to flip-flops
-     - 153.0 ps
-     - 82.0 ps
-     - 350.6 ps
-     - 49.5 ps
+     - 157.2 ps
+     - 81.8 ps
+     - 353.2 ps
+     - 49.6 ps
    * - flip-flops to PRBS_OUT
-     - -157.5 ps
-     - 690.1 ps
-     - 104.5 ps
-     - 427.9 ps
+     - -155.6 ps
+     - 688.1 ps
+     - 105.7 ps
+     - 426.7 ps
    * - flip-flops to SER_OUT
-     - -116.4 ps
-     - 641.7 ps
-     - 130.4 ps
-     - 398.0 ps
+     - -121.8 ps
+     - 647.2 ps
+     - 126.9 ps
+     - 401.5 ps
    * - flip-flops to npl_dff_c2mos_1_Q
-     - -62.0 ps
-     - 539.5 ps
-     - 163.3 ps
-     - 332.8 ps
+     - -67.5 ps
+     - 544.9 ps
+     - 159.8 ps
+     - 336.3 ps
    * - flip-flops to npl_dff_tspc_1_Q
-     - -60.1 ps
-     - 566.5 ps
-     - 171.3 ps
-     - 349.5 ps
+     - -65.5 ps
+     - 572.0 ps
+     - 167.9 ps
+     - 353.0 ps
 
 The worst hold path is now the chain's, from ``npl_dff_c2mos_1`` into the
-TSPC flip-flop's D, with 82.0 ps at the slow corner and 49.5 ps at the
-typical one. The PRBS7 loop meets the period with 153.0 ps to spare. Both
+TSPC flip-flop's D, with 81.8 ps at the slow corner and 49.6 ps at the
+typical one. The PRBS7 loop meets the period with 157.2 ps to spare. Both
 new outputs miss the output budget at the slow corner, as PRBS_OUT and
 SER_OUT do (``signoff/pending``).
 
@@ -415,6 +418,10 @@ Runs
      - ``make block`` (8 cores)
      - 58 s
      - Sun Dec 20 09:33:07 UTC 2026
+   * - 6
+     - ``make block`` (8 cores)
+     - 114 s
+     - Sun Dec 20 16:30:03 UTC 2026
 
 About 15 s of ``make block`` is the tools' own work. Most of the rest is the
 start-up of the flow's make and of each OpenROAD step, so the time hardly

@@ -335,10 +335,8 @@ With the dynamic flip-flops
 
 Run 5 added the chain of ``npl_dff_c2mos_1`` and ``npl_dff_tspc_1`` at the
 loop's sizings, with their two output ports. The routed netlist holds one
-instance of each. Run 6 placed and routed the same block again once the
-Liberty gave npl_dff_tg_1's CLK pin its settled charge, a tenth more than
-before (row 52 of ``doc/design_review.rst``), and ``flow/block_timing.rpt``
-now holds its timing report.
+instance of each. Run 6 placed and routed the same block on the present
+Liberty, and ``flow/block_timing.rpt`` holds its timing report.
 
 .. list-table:: Worst slack of run 6 under the budgets of Constraints
    :header-rows: 1
